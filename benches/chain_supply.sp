@@ -1,0 +1,22 @@
+furlrx chain: conversion gain at the corner's supply and 50 mV below
+.include cells/passives.sp
+.include cells/furlrx.sp
+.include benches/chain_fixture.sp
+
+.control
+* run both supplies at RF phases 0 and 90 degrees
+foreach step 0 0.05
+  alterparam supply_step=$step
+  set tag = drop
+  if $step < 0.01
+    set tag = nom
+  end
+  foreach phase 0 90
+    alterparam rf_phase=$phase
+    reset
+    tran 0.5p 2.5n 0 0.5p
+    write chain_{$tag}_p{$phase}.raw
+  end
+end
+.endc
+.end

@@ -1,0 +1,153 @@
+"""Chain figures from the transient runs of the chain benches"""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure.netlist import leaf_terminals
+from measure.rawfile import read_raw
+
+F_RF = 24e9
+F_IF = 8e9
+SOURCE_OHM = 50.0
+LOAD_OHM = 100.0
+WINDOW_PERIODS = 8
+
+
+def phasor(time, value, frequency, periods=WINDOW_PERIODS):
+    """Complex amplitude at frequency over the last whole periods of a record."""
+    span = periods / frequency
+    end = time[-1]
+    if end - time[0] < span * 1.0001:
+        raise ValueError(f"record of {end - time[0]:.3e} s is shorter than {periods} periods")
+    grid = np.linspace(end - span, end, 64 * periods, endpoint=False)
+    samples = np.interp(grid, time, value)
+    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+
+
+def separate(x0, x90):
+    """Wanted (RF - LO) and image (2LO - RF) phasors from runs at RF phase 0 and 90 degrees."""
+    return (x0 - 1j * x90) / 2, (x0 + 1j * x90) / 2
+
+
+def transducer_gain_db(if_amplitude, source_emf):
+    """IF power into the load over the power available from the source, in dB."""
+    delivered = abs(if_amplitude) ** 2 / (2 * LOAD_OHM)
+    available = abs(source_emf) ** 2 / (8 * SOURCE_OHM)
+    return 10 * math.log10(delivered / available)
+
+
+def vce_max(waves, terminals):
+    """Largest collector-emitter voltage of any HBT over the record."""
+    worst = -math.inf
+    for name, nodes in terminals:
+        collector, emitter = (_node(waves, node, name) for node in (nodes[0], nodes[2]))
+        worst = max(worst, float(np.max(collector - emitter)))
+    if not terminals:
+        raise ValueError("no HBT found in the netlist")
+    return worst
+
+
+def _node(waves, node, owner):
+    if node == "0":
+        return np.zeros_like(waves["time"])
+    key = f"v({node})"
+    if key not in waves:
+        raise KeyError(f"{owner}: node {node} was not saved")
+    return waves[key]
+
+
+class Run:
+    """One transient of the chain, read from its raw file."""
+
+    def __init__(self, path):
+        self.path = path
+        self.waves = read_raw(path)
+        for key in ("time", "v(rf_src)", "v(if_p)", "v(if_n)", "v(vcc)", "i(vvcc)"):
+            if key not in self.waves:
+                raise KeyError(f"{path}: vector {key} missing")
+        time = self.waves["time"]
+        self.if_phasor = phasor(time, self.waves["v(if_p)"] - self.waves["v(if_n)"], F_IF)
+        self.emf = abs(phasor(time, self.waves["v(rf_src)"], F_RF))
+
+    def power_mw(self):
+        time = self.waves["time"]
+        start = time[-1] - WINDOW_PERIODS / F_IF
+        keep = time >= start
+        power = -self.waves["v(vcc)"][keep] * self.waves["i(vvcc)"][keep]
+        return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]) * 1e3)
+
+
+def gains(folder, tag):
+    """Wanted gain (complex IF amplitude over EMF), its dB figure and the image in dBc."""
+    zero = Run(os.path.join(folder, f"chain_{tag}_p0.raw"))
+    quarter = Run(os.path.join(folder, f"chain_{tag}_p90.raw"))
+    if not math.isclose(zero.emf, quarter.emf, rel_tol=0.01):
+        raise ValueError(f"{tag}: RF amplitude differs between the two phases")
+    wanted, image = separate(zero.if_phasor, quarter.if_phasor)
+    if abs(wanted) == 0:
+        raise ValueError(f"{tag}: no IF at the wanted product")
+    return {
+        "runs": (zero, quarter),
+        "g1": wanted / zero.emf,
+        "cg_db": transducer_gain_db(wanted, zero.emf),
+        "image_dbc": 20 * math.log10(max(abs(image), 1e-30) / abs(wanted)),
+    }
+
+
+def hbt_vce(folder, runs, root):
+    terminals = leaf_terminals(os.path.join(folder, "run.sp"), root)
+    return max(vce_max(run.waves, terminals) for run in runs)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["chain", "p1db", "supply"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--root", default=os.getcwd())
+    parser.add_argument("--ripple-mv", type=float, default=20.0)
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        parser.error("no run folder: set SIGNOFF_DIR or give --folder")
+    folder = arguments.folder
+
+    print(f"chain figures from {folder} ({arguments.mode})", file=sys.stderr)
+    if arguments.mode in ("chain", "p1db"):
+        small = gains(folder, "low")
+        large = gains(folder, "high")
+        runs = small["runs"] + large["runs"]
+        if arguments.mode == "chain":
+            report("cg_db", small["cg_db"])
+            report("image_dbc", small["image_dbc"])
+            report("power_mw", small["runs"][0].power_mw())
+        else:
+            report("cg_low_db", small["cg_db"])
+            report("cg_high_db", large["cg_db"])
+            report("compression_db", small["cg_db"] - large["cg_db"])
+        report("vce_max_v", hbt_vce(folder, runs, arguments.root))
+    else:
+        nominal = gains(folder, "nom")
+        lowered = gains(folder, "drop")
+        step = 0.05
+        change = lowered["g1"] / nominal["g1"]
+        report("cg_nom_db", nominal["cg_db"])
+        report("cg_drop_db", lowered["cg_db"])
+        report("gain_shift_db", abs(nominal["cg_db"] - lowered["cg_db"]))
+        report("phase_shift_deg", math.degrees(cmath.phase(change)))
+        # each sideband of a ripple of amplitude a carries (a/2) |dG/dV| / |G|
+        slope = abs(change - 1) / step
+        report("ghost_dbc", 20 * math.log10(max(slope * arguments.ripple_mv * 1e-3 / 2, 1e-30)))
+        report("vce_max_v", hbt_vce(folder, nominal["runs"] + lowered["runs"], arguments.root))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+"""Tests of the chain measurement code"""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from measure import chain
+from measure.netlist import NetlistError, leaf_terminals
+from measure.rawfile import RawFileError, read_raw
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def write_raw(path, vectors):
+    """Write a real-valued binary raw file as ngspice does."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(table.tobytes())
+
+
+def tone(time, amplitude, frequency, phase_deg):
+    return amplitude * np.cos(2 * math.pi * frequency * time + math.radians(phase_deg))
+
+
+# raw files
+
+def test_raw_divider_halves_the_pulse():
+    waves = read_raw(os.path.join(CASES, "raw_divider.raw"))
+    assert set(waves) == {"time", "v(vdd)", "i(vdd)", "v(x1.mid)"}
+    assert np.allclose(waves["v(x1.mid)"], waves["v(vdd)"] / 2, atol=1e-9)
+    assert waves["v(vdd)"].max() == pytest.approx(1.0)
+
+
+def test_raw_truncated_fails(tmp_path):
+    data = open(os.path.join(CASES, "raw_divider.raw"), "rb").read()
+    broken = tmp_path / "short.raw"
+    broken.write_bytes(data[: len(data) - 100])
+    with pytest.raises(RawFileError):
+        read_raw(str(broken))
+
+
+def test_raw_garbled_header_fails(tmp_path):
+    broken = tmp_path / "garbled.raw"
+    broken.write_bytes(b"Title: x\nNo. Variables: two\nBinary:\n" + bytes(64))
+    with pytest.raises(RawFileError):
+        read_raw(str(broken))
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_raw(str(tmp_path / "none.raw"))
+
+
+# netlist walk
+
+def test_terminals_follow_the_hierarchy():
+    found = dict(leaf_terminals(os.path.join(CASES, "netlist_nested.sp"), ROOT))
+    assert found == {
+        "xdut.xpair.xqa": ["c", "a", "xdut.node_t", "0"],
+        "xdut.xpair.xqb": ["d", "b", "xdut.node_t", "0"],
+        "xdut.xfollow": ["supply", "c", "xdut.emit", "0"],
+        "xlone": ["supply", "a", "0", "0"],
+    }
+
+
+def test_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include nowhere.sp\n.end\n")
+    with pytest.raises(NetlistError):
+        leaf_terminals(str(deck), str(tmp_path))
+
+
+# phasors and gains
+
+def test_phasor_amplitude_and_phase():
+    time = np.linspace(0, 2e-9, 20001)
+    value = 0.3 + tone(time, 0.1, 8e9, 30) + tone(time, 0.05, 16e9, 0)
+    found = chain.phasor(time, value, 8e9)
+    assert abs(found) == pytest.approx(0.1, rel=1e-3)
+    assert math.degrees(np.angle(found)) == pytest.approx(30, abs=0.2)
+
+
+def test_phasor_record_too_short():
+    time = np.linspace(0, 0.5e-9, 501)
+    with pytest.raises(ValueError):
+        chain.phasor(time, np.zeros_like(time), 8e9)
+
+
+@pytest.mark.parametrize("wanted, image", [(0.2, 0.02), (0.02, 0.2)])
+def test_separation_of_wanted_and_image(wanted, image):
+    time = np.linspace(0, 2e-9, 20001)
+    records = {}
+    for phase in (0, 90):
+        # RF - LO follows the RF phase, 2LO - RF runs against it
+        value = tone(time, wanted, 8e9, phase + 40) + tone(time, image, 8e9, -phase + 10)
+        records[phase] = chain.phasor(time, value, 8e9)
+    first, second = chain.separate(records[0], records[90])
+    assert abs(first) == pytest.approx(wanted, rel=1e-3)
+    assert abs(second) == pytest.approx(image, rel=1e-3)
+    assert math.degrees(np.angle(first)) == pytest.approx(40, abs=0.5)
+
+
+def test_transducer_gain_of_the_level_plan():
+    # 100 mV peak into 100 ohm from 35.6 mV peak EMF behind 50 ohm is 12 dB
+    assert chain.transducer_gain_db(0.1, 0.0356) == pytest.approx(12.0, abs=0.05)
+    assert chain.transducer_gain_db(0.05, 0.0356) == pytest.approx(6.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(1.2, 0.7), (0.7, 1.2)])
+def test_vce_max_takes_the_worst(order):
+    time = np.linspace(0, 1e-9, 11)
+    waves = {"time": time, "v(c1)": np.full(11, order[0]), "v(c2)": np.full(11, order[1] + 0.1),
+             "v(e2)": np.full(11, 0.1)}
+    terminals = [("xq1", ["c1", "b", "0", "0"]), ("xq2", ["c2", "b", "e2", "0"])]
+    assert chain.vce_max(waves, terminals) == pytest.approx(max(order))
+
+
+def test_vce_max_missing_node_fails():
+    waves = {"time": np.zeros(3), "v(c1)": np.zeros(3)}
+    with pytest.raises(KeyError):
+        chain.vce_max(waves, [("xq1", ["c1", "b", "e1", "0"])])
+
+
+# the post script end to end
+
+def make_folder(folder, tags, if_amplitude, image_amplitude=0.0):
+    time = np.linspace(0, 1.5e-9, 15001)
+    (folder / "run.sp").write_text(
+        "chain case\nxq1 vcc if_p 0 0 npn13G2\nxq2 vcc if_n 0 0 npn13G2\n.end\n")
+    for tag, amplitude in zip(tags, if_amplitude):
+        for phase in (0, 90):
+            if_diff = tone(time, amplitude, 8e9, phase) + tone(time, image_amplitude, 8e9, -phase)
+            write_raw(folder / f"chain_{tag}_p{phase}.raw", {
+                "time": time,
+                "v(rf_src)": tone(time, 0.0356, 24e9, phase),
+                "v(if_p)": 0.6 + if_diff / 2,
+                "v(if_n)": 0.6 - if_diff / 2,
+                "v(vcc)": np.full_like(time, 1.5),
+                "i(vvcc)": np.full_like(time, -0.02),
+            })
+
+
+def test_chain_mode_prints_gain_power_and_vce(tmp_path, capsys):
+    make_folder(tmp_path, ["low", "high"], [0.1, 0.089], image_amplitude=0.001)
+    assert chain.main(["chain", "--folder", str(tmp_path), "--root", ROOT]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["cg_db"]) == pytest.approx(12.0, abs=0.05)
+    assert float(figures["image_dbc"]) == pytest.approx(-40.0, abs=0.1)
+    assert float(figures["power_mw"]) == pytest.approx(30.0, rel=1e-3)
+    assert float(figures["vce_max_v"]) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_p1db_mode_sign(tmp_path, capsys):
+    make_folder(tmp_path, ["low", "high"], [0.1, 0.089])
+    chain.main(["p1db", "--folder", str(tmp_path), "--root", ROOT])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["compression_db"]) == pytest.approx(20 * math.log10(0.1 / 0.089), abs=0.01)
+
+
+def test_supply_mode_ghost_level(tmp_path, capsys):
+    # 0.1 dB for 50 mV puts each sideband of 20 mV ripple near -53 dBc
+    make_folder(tmp_path, ["nom", "drop"], [0.1, 0.1 * 10 ** (-0.1 / 20)])
+    chain.main(["supply", "--folder", str(tmp_path), "--root", ROOT])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_shift_db"]) == pytest.approx(0.1, abs=1e-3)
+    assert float(figures["ghost_dbc"]) == pytest.approx(-52.8, abs=0.2)
+
+
+def test_missing_run_fails(tmp_path):
+    make_folder(tmp_path, ["low"], [0.1])
+    with pytest.raises(OSError):
+        chain.main(["chain", "--folder", str(tmp_path), "--root", ROOT])
