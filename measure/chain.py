@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-from measure.netlist import leaf_terminals
 from measure.rawfile import read_raw
+from measure.vce import worst_over
 
 F_RF = 24e9
 F_IF = 8e9
@@ -39,26 +39,6 @@ def transducer_gain_db(if_amplitude, source_emf):
     delivered = abs(if_amplitude) ** 2 / (2 * LOAD_OHM)
     available = abs(source_emf) ** 2 / (8 * SOURCE_OHM)
     return 10 * math.log10(delivered / available)
-
-
-def vce_max(waves, terminals):
-    """Largest collector-emitter voltage of any HBT over the record."""
-    worst = -math.inf
-    for name, nodes in terminals:
-        collector, emitter = (_node(waves, node, name) for node in (nodes[0], nodes[2]))
-        worst = max(worst, float(np.max(collector - emitter)))
-    if not terminals:
-        raise ValueError("no HBT found in the netlist")
-    return worst
-
-
-def _node(waves, node, owner):
-    if node == "0":
-        return np.zeros_like(waves["time"])
-    key = f"v({node})"
-    if key not in waves:
-        raise KeyError(f"{owner}: node {node} was not saved")
-    return waves[key]
 
 
 class Run:
@@ -100,8 +80,7 @@ def gains(folder, tag):
 
 
 def hbt_vce(folder, runs, root):
-    terminals = leaf_terminals(os.path.join(folder, "run.sp"), root)
-    return max(vce_max(run.waves, terminals) for run in runs)
+    return worst_over(folder, [run.waves for run in runs], root)
 
 
 def report(name, value):

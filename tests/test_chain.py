@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from measure import chain
+from measure import chain, vce
 from measure.netlist import NetlistError, leaf_terminals
 from measure.rawfile import RawFileError, read_raw
 
@@ -121,13 +121,13 @@ def test_vce_max_takes_the_worst(order):
     waves = {"time": time, "v(c1)": np.full(11, order[0]), "v(c2)": np.full(11, order[1] + 0.1),
              "v(e2)": np.full(11, 0.1)}
     terminals = [("xq1", ["c1", "b", "0", "0"]), ("xq2", ["c2", "b", "e2", "0"])]
-    assert chain.vce_max(waves, terminals) == pytest.approx(max(order))
+    assert vce.vce_max(waves, terminals) == pytest.approx(max(order))
 
 
 def test_vce_max_missing_node_fails():
     waves = {"time": np.zeros(3), "v(c1)": np.zeros(3)}
     with pytest.raises(KeyError):
-        chain.vce_max(waves, [("xq1", ["c1", "b", "e1", "0"])])
+        vce.vce_max(waves, [("xq1", ["c1", "b", "e1", "0"])])
 
 
 # the post script end to end
@@ -179,3 +179,14 @@ def test_missing_run_fails(tmp_path):
     make_folder(tmp_path, ["low"], [0.1])
     with pytest.raises(OSError):
         chain.main(["chain", "--folder", str(tmp_path), "--root", ROOT])
+
+
+def test_vce_command_over_records(tmp_path, capsys):
+    make_folder(tmp_path, ["low"], [0.1])
+    assert vce.main(["chain_low_*.raw", "--folder", str(tmp_path), "--root", ROOT]) == 0
+    assert capsys.readouterr().out.strip() == "vce_max_v = 1.5"
+
+
+def test_vce_command_without_records_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        vce.main(["ramp_*.raw", "--folder", str(tmp_path), "--root", ROOT])

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of furlrx was reviewed before design work started, by reading it against the specification and working concrete cases through it by hand on the kit's model cards. No circuit was simulated for the review, so its figures are estimates. Each finding below was fixed in the plan, and no limit of the specification was eased. The last column names the test or run that covers it. A second set of cases, C1 and C2, came from a later reading of the plan and is entered the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The base inductor on Q2 turns the real part into Q2's emitter negative through Q2's Cmu long before w^2 Lb Cpi reaches 1. With Q2 of two Nx=10 devices at tt the LNA input real part falls to 2.5 ohm at w^2 Lb Cpi = 0.5 and to -10.9 ohm at 0.6 (S11 of +2.2 dB). At ss_cold, 0.5 is already negative above 36 GHz. Port K and delta cannot see a pole inside the LNA.
+     - Lb is sized for w^2 Lb Cpi of 0.2 to 0.3, with Cpi including cbeo. The real part into Q2's emitter is held above 0 from 1 to 50 GHz at every corner. A bias kick with no RF must ring down.
+     - ``lna_sp.ze_min_ohm`` and ``lna_sp.lb_cpi`` at every corner, ``lna_kick.kick_decay_ratio`` at every corner (recorded)
+   * - R2
+     - serious
+     - The first level plan of 9 dB left out the IF pole (25 to 30 fF on 400 ohm), the follower's re and rb over beta against 50 ohm, the LO's loss against 2/pi and the quad sink's 55 to 85 fF at 24 GHz. With them tt came near 6 dB and ss_hot (rsil 1.42 times, follower 1/gm up) at 3 to 5.9 dB.
+     - Target 12 dB at tt and at least 7 dB at the worst corner. RL of 300 ohm with no shunt capacitor, a follower current that does not fall as 1/R, the quad sink's capacitance budgeted, and a gain table per corner with every term.
+     - ``chain.cg_db`` at every corner, the gain table in the design notes
+   * - R3
+     - serious
+     - Ground-referenced stacks did not fit under 1.38 V. A PTAT current times rsil grows 1.62 times from -40 C to 105 C, so the gm cascode base needed 1.40 V cold and 1.57 V hot, and Q2's base 1.36 to 1.51 V, before any PMOS compliance. Sources in triode let the stacks follow vcc.
+     - No gm cascode. Large degenerated gm devices whose self-heating term stays under 0.01 dB. Q2's base at vcc, since Q1's current is forced. Temperature-flat drops for every Vce, and every base feed's PMOS compliance in the headroom table at ss_cold and ss_hot.
+     - ``chain_supply.gain_shift_db`` at every corner, each bias source's Vds at 1.38 V at ss_cold and ss_hot in the design notes
+   * - R4
+     - serious
+     - The loaded-Q budget assumed a 5% shift and 0.7 dB a node. At ss_hot rsil raises a Q of 4 to 5.1, and a node dominated by junction capacitance shifts 7.5% (2 dB). At ff_cold it shifts 9.8%.
+     - Every tuned node at a loaded Q of at most 4 at ss_hot (about 3 at tt), each node's shift worked out from its own mix of capacitance in the gain table.
+     - ``chain.cg_db`` at ss_hot and ff_cold
+   * - R5
+     - moderate
+     - RF - LO and 2LO - RF both fall on 8 GHz, so one run reads their phasor sum, which depends on the start phases of the sources (0.1 to 1.5 dB either way). A single-ended LO puts 16 GHz on the tail node and a second harmonic into the switching.
+     - Every chain figure is taken from two runs at RF phases 0 and 90 degrees, which separate the wanted product G1 from the image G2. The LO is driven differentially from a balun.
+     - ``chain.cg_db`` (G1) and ``chain.image_dbc``
+   * - R6
+     - moderate
+     - A balun of two coupled coils has no centre tap, so the gm bias reaches nothing.
+     - Three coupled coils with a centre tap.
+     - The chain's operating point, Q3 and Q4 at their planned current
+   * - R7
+     - moderate
+     - The noise cascade took the 12 dB port voltage gain as a Friis gain (the available gain is near 6 dB) and came out at 8.4 dB, not 6. A .noise with the LO frozen counts the wrong bands. The mixer alone is at least 1.2 kohm at the gm bases.
+     - Noise budgeted as resistance at the gm bases (the mixer and IF buffer at most 2.3 kohm, the LNA gain raised), and a band-by-band estimate.
+     - ``cascade_noise.nf_estimate_db`` (stretch, not built yet)
+   * - R8
+     - moderate
+     - Q2's collector follows vcc, so its Cjc detunes the LNA tank by 0.1 to 0.16% on a 50 mV step, 0.02 to 0.07 dB at ss_hot where the tank sits off its centre.
+     - Q2's junctions at most 15% of the tank capacitance, supply shares of 0.07 dB over the blocks with 0.03 dB held back.
+     - ``chain_supply.gain_shift_db`` at every corner
+   * - R9
+     - moderate
+     - Emitters sit lowest at ff_cold, where the LO buffer's off device sees about 1.40 V. On a fast ramp the lower device of a stack conducts first and the upper one can see 1.5 to 1.58 V. A single 10 us ramp shows neither a fast nor a slow ramp.
+     - Start-up on ramps of 100 ns, 10 us and 1 ms, and Vce worked out at ff_cold.
+     - ``startup.vce_max_v``, ``startup.core_ua`` and ``chain.vce_max_v`` at every corner
+   * - R10
+     - moderate
+     - Q1's base current across 2 kohm sets Q1 at 0.65 to 0.89 of its mirror's target (beta 470 to 2400).
+     - The same resistor, scaled, in the mirror's own base.
+     - ``lna_sp.q1_ma`` at every corner
+   * - R11
+     - moderate
+     - The power table booked no bias stacks, and the IF buffer took twice its first share with no stated reason.
+     - 25.5 mW booked with the stacks, and the reason for the mixer and follower currents given (every stage's current swing near 40% of its bias at the 1 dB test point).
+     - ``chain.power_mw`` at tt
+   * - R12
+     - moderate
+     - The supply-step shares added up to exactly 0.1 dB.
+     - 0.07 dB over the blocks, 0.03 dB held for extraction and for the difference of two transients.
+     - ``chain_supply.gain_shift_db``
+   * - R13
+     - moderate
+     - The CPU estimate counted 13 chain transients where the bench table implies about 33, and every fault reruns its row at every corner.
+     - About 80 transients counted, and the first chain deck is timed.
+     - The recorded time of the first chain deck and of the whole CI run, in the design notes
+   * - C1
+     - moderate
+     - G1 is complex, but the supply row compares only its size. On a 50 mV step the gm collectors follow vcc and their Cbc moves about 1%, which can turn the phase of a Q = 3 fold node by about 0.9 degrees while its amplitude barely moves. One degree over the chain gives, with 20 mV of ripple, a sideband near -49 dBc that the 0.1 dB row passes.
+     - The chain's supply bench also prints the phase change of G1 and the ghost sideband level worked out from the complex change of G1 (``chain_supply.ghost_dbc``), and the model is to take the complex slope for its ripple record. The 0.1 dB row stays.
+     - ``chain_supply.phase_shift_deg`` and ``chain_supply.ghost_dbc`` at every corner
+   * - C2
+     - moderate
+     - The gm pair's collectors sit at vcc through coils and their emitters only I Rdeg above ground (about 80 mV at -40 C), so their Vce reaches 1.50 V at ff_cold before any signal, and passes it at -25 dBm input where no run measured Vce.
+     - A common drop of at least 0.15 V under Q3 and Q4, and Vce taken over every chain transient, the -25 dBm runs included.
+     - ``chain.vce_max_v`` (over the -40 dBm and -25 dBm runs), ``chain_supply.vce_max_v``
