@@ -5,9 +5,10 @@
 .param supply={vdd - supply_step}
 .param rf_emf={sqrt(8*50*1e-3*10**(rf_dbm/10))}
 .param lo_emf={sqrt(8*50*1e-3*10**(-5/10))}
-vrf rf_src 0 sin(0 {rf_emf} 24e9 0 0 {rf_phase})
+* Both tones rise over 0.3 ns, because a hard start kicks the quad into forward Vbc.
+brf rf_src 0 v=rf_emf*min(time/0.3e-9, 1)*sin(2*pi*24e9*time + rf_phase*pi/180)
 rrf rf_src rf_in 50
-vlo lo_src 0 sin(0 {lo_emf} 16e9 0 0 0)
+blo lo_src 0 v=lo_emf*min(time/0.3e-9, 1)*sin(2*pi*16e9*time)
 rlo lo_src lo_in 50
 
 * chip on one supply
