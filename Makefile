@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 CONFIG := signoff/furlrx.toml
-BENCHES := chain chain_p1db chain_supply lna_sp lna_noise lna_kick startup
+BENCHES := chain chain_p1db chain_supply lna_sp lna_noise lna_kick cascade_noise startup
 PYTHON ?= python3
 
 .PHONY: check test signoff sim

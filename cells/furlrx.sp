@@ -1,5 +1,21 @@
 * furlrx top level
 
+* RF balun from the LNA to the gm pair, with its wire loads
+.subckt rf_balun lna_out rf_p vb_gm rf_n gnd
+xbalun lna_out gnd rf_p vb_gm rf_n balun lp=228p ls=166p k=0.8 ks=0.7 f=24e9
+xwire_lna lna_out gnd cparasitic c=10f
+xwire_rf_p rf_p gnd cparasitic c=8f
+xwire_rf_n rf_n gnd cparasitic c=8f
+.ends rf_balun
+
+* fold coils from the gm collectors to vcc, with their wire loads
+.subckt fold_coils fold_p fold_n vcc gnd
+xcoil_p fold_p vcc coil l=300p f=24e9
+xcoil_n fold_n vcc coil l=300p f=24e9
+xwire_p fold_p gnd cparasitic c=8f
+xwire_n fold_n gnd cparasitic c=8f
+.ends fold_coils
+
 .subckt furlrx rf_in lo_in if_p if_n vcc gnd
 
 * bias
@@ -7,12 +23,11 @@ xbias vcc gnd ib_lna ib_mix ib_lo ib_if bias
 
 * LNA and RF balun into the gm pair
 xlna rf_in lna_out vcc gnd ib_lna lna
-xrfbalun lna_out gnd rf_p vb_gm rf_n balun lp=300p ls=300p k=0.8 ks=0.6 f=24e9
+xrfbalun lna_out rf_p vb_gm rf_n gnd rf_balun
 
 * mixer and its fold coils
 xmix rf_p rf_n vb_gm fold_p fold_n lo_p lo_n mix_if_p mix_if_n vcc gnd ib_mix mixer
-xfold_p fold_p vcc coil l=300p f=24e9
-xfold_n fold_n vcc coil l=300p f=24e9
+xfold fold_p fold_n vcc gnd fold_coils
 
 * LO balun, its 50 ohm termination and the LO buffer with its peaking coils
 xlobalun lo_in gnd lo_in_p gnd lo_in_n balun lp=300p ls=400p k=0.8 ks=0.6 f=16e9
@@ -25,11 +40,6 @@ xpeak_n peak_n vcc coil l=150p f=16e9
 xifbuf mix_if_p mix_if_n if_p if_n vcc gnd ib_if if_buffer
 
 * estimated wire loads
-xwire_lna lna_out gnd cparasitic c=10f
-xwire_rf_p rf_p gnd cparasitic c=8f
-xwire_rf_n rf_n gnd cparasitic c=8f
-xwire_fold_p fold_p gnd cparasitic c=8f
-xwire_fold_n fold_n gnd cparasitic c=8f
 xwire_lo_p lo_p gnd cparasitic c=8f
 xwire_lo_n lo_n gnd cparasitic c=8f
 xwire_if_p mix_if_p gnd cparasitic c=8f

@@ -1,0 +1,25 @@
+furlrx lna_noise: noise figure at the gm bases
+.include cells/passives.sp
+.include cells/furlrx.sp
+
+xbias vcc 0 ib ibmix iblo ibif bias
+xdut rf_in rf_out vcc 0 ib lna
+xbal rf_out rf_p vb_gm rf_n 0 rf_balun
+xmix rf_p rf_n vb_gm fold_p fold_n vcc vcc if_p if_n vcc 0 ibmix mixer
+xfold fold_p fold_n vcc 0 fold_coils
+
+vcc vcc 0 {vdd}
+
+* source resistor kept silent, its noise is added at 290 K below
+vsource source 0 dc 0 ac 1
+rsource source rf_in 50 noisy=0
+
+.control
+noise v(rf_p,rf_n) vsource lin 11 23.5e9 24.5e9
+setplot noise1
+let source_psd = 4*1.380649e-23*290*50
+let nf = 10*log10(1+inoise_spectrum^2/source_psd)
+let nf_db = vecmax(nf)
+echo "nf_db = $&nf_db"
+.endc
+.end
