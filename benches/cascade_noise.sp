@@ -43,7 +43,7 @@ btemper celsius 0 v=temper
 foreach phase 0 90
   alterparam rf_phase=$phase
   reset
-  save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xmix.base_p) v(xdut.xmix.base_n) v(celsius)
+  save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat) v(xdut.xmix.base_p) v(xdut.xmix.base_n) v(celsius)
   tran 0.5p 2.5n 0 0.5p
   write chain_cascade_p{$phase}.raw
 end

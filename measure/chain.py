@@ -17,6 +17,11 @@ SOURCE_OHM = 50.0
 LOAD_OHM = 100.0
 WINDOW_PERIODS = 8
 
+# The PTAT core sits near 55 mV on its rsil when it runs. A failed operating point falls
+# back to a transient start, which can leave the self-biased core off, so such a run is refused.
+CORE_NODE = "v(xdut.xbias.ptat)"
+CORE_MIN_V = 0.02
+
 
 def phasor(time, value, frequency, periods=WINDOW_PERIODS):
     """Complex amplitude at frequency over the last whole periods of a record."""
@@ -47,9 +52,12 @@ class Run:
     def __init__(self, path):
         self.path = path
         self.waves = read_raw(path)
-        for key in ("time", "v(rf_src)", "v(if_p)", "v(if_n)", "v(vcc)", "i(vvcc)"):
+        for key in ("time", "v(rf_src)", "v(if_p)", "v(if_n)", "v(vcc)", "i(vvcc)", CORE_NODE):
             if key not in self.waves:
                 raise KeyError(f"{path}: vector {key} missing")
+        core = self.waves.get(CORE_NODE)
+        if core is None or float(np.min(core)) < CORE_MIN_V:
+            raise ValueError(f"{path}: the bias core is off ({CORE_NODE} under {CORE_MIN_V} V)")
         time = self.waves["time"]
         self.if_phasor = phasor(time, self.waves["v(if_p)"] - self.waves["v(if_n)"], F_IF)
         self.emf = abs(phasor(time, self.waves["v(rf_src)"], F_RF))

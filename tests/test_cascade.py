@@ -90,6 +90,7 @@ def transient(time, phase, drive_amplitude):
     vectors["v(if_n)"] = 0.9 - difference / 2
     vectors["v(vcc)"] = np.full_like(time, 1.5)
     vectors["i(vvcc)"] = np.full_like(time, -0.02)
+    vectors["v(xdut.xbias.ptat)"] = np.full_like(time, 0.055)
     drive = drive_amplitude * np.sin(2 * math.pi * 16e9 * time)
     vectors["v(xdut.xmix.base_p)"] = 1.0 + drive / 2
     vectors["v(xdut.xmix.base_n)"] = 1.0 - drive / 2

@@ -132,7 +132,7 @@ def test_vce_max_missing_node_fails():
 
 # the post script end to end
 
-def make_folder(folder, tags, if_amplitude, image_amplitude=0.0):
+def make_folder(folder, tags, if_amplitude, image_amplitude=0.0, core_v=0.055):
     time = np.linspace(0, 1.5e-9, 15001)
     (folder / "run.sp").write_text(
         "chain case\nxq1 vcc if_p 0 0 npn13G2\nxq2 vcc if_n 0 0 npn13G2\n.end\n")
@@ -146,6 +146,7 @@ def make_folder(folder, tags, if_amplitude, image_amplitude=0.0):
                 "v(if_n)": 0.6 - if_diff / 2,
                 "v(vcc)": np.full_like(time, 1.5),
                 "i(vvcc)": np.full_like(time, -0.02),
+                "v(xdut.xbias.ptat)": np.full_like(time, core_v),
             })
 
 
@@ -190,3 +191,9 @@ def test_vce_command_over_records(tmp_path, capsys):
 def test_vce_command_without_records_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         vce.main(["ramp_*.raw", "--folder", str(tmp_path), "--root", ROOT])
+
+
+def test_run_with_the_bias_core_off_fails(tmp_path):
+    make_folder(tmp_path, ["low", "high"], [0.1, 0.089], core_v=0.001)
+    with pytest.raises(ValueError, match="bias core"):
+        chain.main(["chain", "--folder", str(tmp_path), "--root", ROOT])
