@@ -25,16 +25,20 @@ xq4_8 fold_n rf_n emit_n gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq3_1
 xq4_9 fold_n rf_n emit_n gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq3_1
 xq4_10 fold_n rf_n emit_n gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq3_1
 
-* degeneration and common drop
+* degeneration and tail
 xrdeg_p emit_p tail gnd rsil w=2u l=28.57u ; 104 ohm, gm Rdeg of 4 at 1 mA gives 7.5 mS a side
 xrdeg_n emit_n tail gnd rsil w=2u l=28.57u ; as xrdeg_p
-xrtail tail gnd gnd rsil w=4u l=56u ; 100 ohm at 2 mA lifts both emitters 0.16 V at -40 C, so Q3/Q4 stay near 1.41 V Vce at ff_cold and -25 dBm
+xmtail tail ib gnd gnd sg13_hv_nmos w=1600u l=1u ng=80 as=310p ad=304p ps=1671u pd=1630u ; twenty times xmref, 2.0 mA, its drain sees only common mode
 
-* gm reference
-* The emitter resistors are ten times xrdeg_p and twenty times xrtail, so vb_gm sets 1.0 mA a side through the balun centre tap.
-xq3ref vb_gm vb_gm emit_ref gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell at the gm cells' 0.1 mA
-xrref_deg emit_ref tail_ref gnd rsil w=0.5u l=74.46u ; 1.04 kohm, ten times xrdeg_p
-xrref_tail tail_ref gnd gnd rsil w=0.5u l=144.4u ; 2.0 kohm, twenty times xrtail
+* gm base bias under vcc
+* The gm bases hang a fraction of a Vbe under vcc, so Q3/Q4 keep the same Vcb when the supply moves.
+* With ground-referenced bases their Vcb followed vcc, and the change in Cbc turned G1 by -0.24
+* degrees on a 50 mV step.
+xqvb vcc vcc vb_diode gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell near 50 uA
+xrvb_top vcc vb_gm gnd rsil w=0.5u l=129.7u ; 1.76 kohm, 0.22 of the divider, so Q3/Q4 see about 0.17 V of Vcb
+xrvb_mid vb_gm vb_cas gnd rsil w=0.5u l=137u ; 1.86 kohm, sets vb_cas so xmturn sits at the Vds of xmref
+xrvb_bottom vb_cas vb_diode gnd rsil w=0.5u l=323u ; 4.38 kohm, divider of 8 kohm draws 96 uA
+xrvb_load vb_diode gnd gnd rsil w=0.5u l=361u ; 4.9 kohm, 150 uA for the diode and the divider
 xcvb vb_gm gnd cap_cmim w=30u l=30u ; 1.35 pF, grounds the centre tap at 24 GHz
 
 * fold coupling
@@ -63,25 +67,33 @@ xrbase_p base_p vquad gnd rsil w=0.5u l=144.4u ; 2.0 kohm, light load on the LO 
 xrbase_n base_n vquad gnd rsil w=0.5u l=144.4u ; as xrbase_p
 
 * quad base reference
-* The drop is PTAT, 0.18 V of sink Vds at ss_cold and 0.27 V at ss_hot with the LO off, because a rsil divider for a Vbe fraction would need tens of kohm here.
-xqquad_ref vquad vquad emit_quad gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell at 0.1 mA
-xrquad_ref emit_quad gnd gnd rsil w=0.5u l=200u ; 2.76 kohm, set for quad Vbc under 0.3 V forward at ss_hot and 1.38 V
+* A Vbe multiplier on a PTAT foot: 0.21 Vbe plus 85 mV of I R holds the sink Vds near 0.19 V
+* with the LO off from -40 to 105 C. The LO lifts it to 0.25 to 0.28 V.
+xqquad_ref vquad quad_mb quad_me gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell near 50 uA
+xrquad_top vquad quad_mb gnd rsil w=0.5u l=235.7u ; 3.2 kohm, 0.21 of xrquad_bottom
+xrquad_bottom quad_mb quad_me gnd rsil w=0.5u l=1143u ; 15.5 kohm, 50 uA through the divider
+xrquad_ptat quad_me gnd gnd rsil w=0.5u l=61.4u ; 0.85 kohm at 100 uA, the PTAT part that cancels the Vbe slope
 xcvquad vquad gnd cap_cmim w=26u l=26u ; 1 pF, holds the quad base bias against LO rectification
 
 * quad sinks
 xmsink_ref gate_sink gate_sink gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 50 uA diode at the sinks' channel length
-xmsink_p quad_p gate_sink gnd gnd sg13_hv_nmos w=440u l=0.5u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u ; 22 times xmsink_ref, 0.93 mA at 0.23 V, about 150 fF of drain that the fold coil tunes out
+xmsink_p quad_p gate_sink gnd gnd sg13_hv_nmos w=440u l=0.5u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u ; 22 times xmsink_ref, 0.92 mA at 0.19 V, about 150 fF of drain that the fold coil tunes out
 xmsink_n quad_n gate_sink gnd gnd sg13_hv_nmos w=440u l=0.5u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u ; as xmsink_p
 
-* reference diode at ib
-xmref ib ib gnd gnd sg13_hv_nmos w=240u l=4u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u ; 0.83 V at ss_cold, under the 1.0 V the bias outputs need
+* reference at ib
+* xmref_cas holds the drain of xmref at vb_gm less a Vgs, so it moves with vcc as the tail
+* does, and the tail current stays put when the supply steps.
+xmref replica ib gnd gnd sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 100 uA at the tail's current density, ib near 0.84 V at ss_cold
+xmref_cas ib vb_gm replica gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; narrow, so xmref's drain sits within 0.05 V of the tail
 xcgate ib gnd cap_cmim w=20u l=20u ; 0.6 pF filter on the mirror gate
 
 * PMOS mirror for the base stacks
-* Channels of 4 um hold the gm reference to about 0.3% on a 50 mV supply step.
-xmturn gate_p ib gnd gnd sg13_hv_nmos w=240u l=4u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u ; matches xmref, 100 uA
-xmpref gate_p gate_p vcc vcc sg13_hv_pmos w=400u l=4u ng=10 as=88p ad=76p ps=484.4u pd=403.8u ; wide for 1.0 V Vsg at ss_cold
-xmpgm vb_gm gate_p vcc vcc sg13_hv_pmos w=420u l=4u ng=10 as=92.4p ad=79.8p ps=508.4u pd=423.8u ; 5% over xmpref to cover the gm pair's base current
+* Both cascodes keep the mirror's own Vds moving with vcc exactly as its outputs' do, because
+* a 1% change in the quad sink current turns G1 by 0.1 degree.
+xmturn turn ib gnd gnd sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; matches xmref, 100 uA
+xmturn_cas gate_p vb_cas turn gnd sg13_hv_nmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u ; wide, so it stays saturated at ss_cold
+xmpref pref_drain gate_p vcc vcc sg13_hv_pmos w=400u l=4u ng=10 as=88p ad=76p ps=484.4u pd=403.8u ; wide for 1.0 V Vsg at ss_cold
+xmpref_cas gate_p gnd pref_drain vcc sg13_hv_pmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u ; gate at ground holds xmpref's drain near 1 V, like the outputs' drains
 xmpquad vquad gate_p vcc vcc sg13_hv_pmos w=400u l=4u ng=10 as=88p ad=76p ps=484.4u pd=403.8u ; as xmpref, 100 uA
 xmpsink gate_sink gate_p vcc vcc sg13_hv_pmos w=200u l=4u ng=10 as=44p ad=38p ps=244.4u pd=203.8u ; half of xmpref, 50 uA
 

@@ -18,12 +18,13 @@ def vce_max(waves, terminals):
         raise ValueError("no HBT found in the netlist")
     worst = -math.inf
     for name, nodes in terminals:
-        collector, emitter = (_node(waves, node, name) for node in (nodes[0], nodes[2]))
+        collector, emitter = (node_voltage(waves, node, name) for node in (nodes[0], nodes[2]))
         worst = max(worst, float(np.max(collector - emitter)))
     return worst
 
 
-def _node(waves, node, owner):
+def node_voltage(waves, node, owner):
+    """Voltage of a flattened node name over a record, ground as zeros."""
     if node == "0":
         return np.zeros_like(waves["time"])
     key = f"v({node})"

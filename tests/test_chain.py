@@ -197,3 +197,24 @@ def test_run_with_the_bias_core_off_fails(tmp_path):
     make_folder(tmp_path, ["low", "high"], [0.1, 0.089], core_v=0.001)
     with pytest.raises(ValueError, match="bias core"):
         chain.main(["chain", "--folder", str(tmp_path), "--root", ROOT])
+
+
+# headroom of the hv MOS sources
+
+@pytest.mark.parametrize("order", [(0.4, 0.15), (0.15, 0.4)])
+def test_least_vds_per_device(order):
+    from measure.headroom import least_vds
+    time = np.linspace(0, 1e-9, 5)
+    waves = {"time": time, "v(d1)": np.array([0.5, order[0], 0.6, 0.7, 0.5]),
+             "v(vcc)": np.full(5, 1.38), "v(d2)": 1.38 - np.array([0.5, 0.5, order[1], 0.5, 0.5])}
+    terminals = [("xm1", ["d1", "g", "0", "0"]), ("xm2", ["d2", "g", "vcc", "vcc"])]
+    found = least_vds(waves, terminals)
+    assert found["xm1"] == pytest.approx(order[0])
+    assert found["xm2"] == pytest.approx(order[1])
+
+
+def test_headroom_without_mos_fails(tmp_path):
+    from measure import headroom
+    make_folder(tmp_path, ["nom"], [0.1])
+    with pytest.raises(ValueError):
+        headroom.main([str(tmp_path), "chain_nom_p0.raw", "--root", ROOT])
