@@ -28,8 +28,14 @@ xmtail emit ib gnd gnd sg13_hv_nmos w=1400u l=0.5u ng=140 as=269p ad=266p ps=147
 xmturn gate_p ib gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matches xmref, 100 uA
 xmpref gate_p gate_p vcc vcc sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u ; wide for 1.0 V Vsg at ss_cold
 xmpbias vbias gate_p vcc vcc sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u ; as xmpref
-xqbias vbias vbias emit_bias gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell at 0.1 mA
-xrbias emit_bias gnd gnd rsil w=0.5u l=261u ; 3.6 kohm, tail Vds of 0.24 V at tt and 0.16 V at ss_cold with the LO off
-xcbias vbias gnd cap_cmim w=26u l=26u ; 1 pF, holds the base bias against rectification
+
+* base reference
+* A Vbe multiplier on a PTAT foot: 0.31 Vbe plus 0.14 V of I R holds the tail Vds at 0.23 to
+* 0.26 V with the LO off from -40 to 105 C, where a diode over a plain resistor gave a PTAT drop.
+xqbias vbias lo_mb lo_me gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell near 50 uA
+xrbias_top vbias lo_mb gnd rsil w=0.5u l=359u ; 4.87 kohm, 0.31 of xrbias_bottom
+xrbias_bottom lo_mb lo_me gnd rsil w=0.5u l=1143u ; 15.5 kohm, 50 uA through the divider
+xrbias_ptat lo_me gnd gnd rsil w=0.5u l=100u ; 1.36 kohm at 100 uA, the PTAT part that cancels the Vbe slope
+xcbias vcc vbias cap_cmim w=26u l=26u ; 1 pF to vcc, holds the base bias against rectification and lifts it with a fast supply ramp
 
 .ends lo_buffer

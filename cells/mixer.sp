@@ -32,8 +32,8 @@ xmtail tail ib gnd gnd sg13_hv_nmos w=1600u l=1u ng=80 as=310p ad=304p ps=1671u 
 
 * gm base bias under vcc
 * The gm bases hang a fraction of a Vbe under vcc, so Q3/Q4 keep the same Vcb when the supply moves.
-* With ground-referenced bases their Vcb followed vcc, and the change in Cbc turned G1 by -0.24
-* degrees on a 50 mV step.
+* With ground-referenced bases their Vcb followed vcc, and the change in their Cbc and transit
+* time turned G1 by -0.22 degrees on a 50 mV step.
 xqvb vcc vcc vb_diode gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell near 50 uA
 xrvb_top vcc vb_gm gnd rsil w=0.5u l=129.7u ; 1.76 kohm, 0.22 of the divider, so Q3/Q4 see about 0.17 V of Vcb
 xrvb_mid vb_gm vb_cas gnd rsil w=0.5u l=137u ; 1.86 kohm, sets vb_cas so xmturn sits at the Vds of xmref
@@ -67,17 +67,17 @@ xrbase_p base_p vquad gnd rsil w=0.5u l=144.4u ; 2.0 kohm, light load on the LO 
 xrbase_n base_n vquad gnd rsil w=0.5u l=144.4u ; as xrbase_p
 
 * quad base reference
-* A Vbe multiplier on a PTAT foot: 0.21 Vbe plus 85 mV of I R holds the sink Vds near 0.19 V
-* with the LO off from -40 to 105 C. The LO lifts it to 0.25 to 0.28 V.
+* A Vbe multiplier on a PTAT foot: 0.24 Vbe plus 90 mV of I R holds the sink Vds at 0.22 V
+* with the LO off from -40 to 105 C, where a diode over a plain resistor gave a PTAT drop.
 xqquad_ref vquad quad_mb quad_me gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell near 50 uA
-xrquad_top vquad quad_mb gnd rsil w=0.5u l=235.7u ; 3.2 kohm, 0.21 of xrquad_bottom
-xrquad_bottom quad_mb quad_me gnd rsil w=0.5u l=1143u ; 15.5 kohm, 50 uA through the divider
-xrquad_ptat quad_me gnd gnd rsil w=0.5u l=61.4u ; 0.85 kohm at 100 uA, the PTAT part that cancels the Vbe slope
+xrquad_ref_top vquad quad_mb gnd rsil w=0.5u l=273u ; 3.7 kohm, 0.24 of xrquad_ref_bottom
+xrquad_ref_bottom quad_mb quad_me gnd rsil w=0.5u l=1143u ; 15.5 kohm, 50 uA through the divider
+xrquad_ref_ptat quad_me gnd gnd rsil w=0.5u l=66.5u ; 0.9 kohm at 100 uA, the PTAT part that cancels the Vbe slope
 xcvquad vquad gnd cap_cmim w=26u l=26u ; 1 pF, holds the quad base bias against LO rectification
 
 * quad sinks
 xmsink_ref gate_sink gate_sink gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 50 uA diode at the sinks' channel length
-xmsink_p quad_p gate_sink gnd gnd sg13_hv_nmos w=440u l=0.5u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u ; 22 times xmsink_ref, 0.92 mA at 0.19 V, about 150 fF of drain that the fold coil tunes out
+xmsink_p quad_p gate_sink gnd gnd sg13_hv_nmos w=440u l=0.5u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u ; 22 times xmsink_ref, 0.92 mA at 0.22 V, about 150 fF of drain that the fold coil tunes out
 xmsink_n quad_n gate_sink gnd gnd sg13_hv_nmos w=440u l=0.5u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u ; as xmsink_p
 
 * reference at ib
