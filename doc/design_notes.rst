@@ -35,8 +35,36 @@ Mixer and LO buffer
 * The mixer's gain started at -1.6 dB. The IF node carried 55 fF against 300 ohm, so RL was narrowed from 2 to 1.5 um, and Rdeg lowered from 125 to 104 ohm (gm Rdeg = 4).
 * One cell per quad device lost 1 dB, because the higher quad emitter impedance gives away gm current at the fold node. Each quad device is two cells.
 * An abrupt start of the RF and LO sources kicked the quad into 0.57 V of forward Vbc. The bench sources ramp in over 0.3 ns.
+* A 50 mV supply step turned the mixer's G1 by -0.31 degrees at tt (-0.42 at ss_hot) while its size moved 0.012 dB, which is enough for a ghost sideband near -51 dBc on the whole chain. Stepping each supply group of the mixer alone showed that the gm pair's collectors following vcc gave -0.24 degrees (their Cbc and transit time move with Vcb), the quad collectors following vcc through RL -0.02, and the PMOS mirror's output conductance -0.04 (1% of quad sink current turns G1 by -0.1 degree). The gm bases now hang a fraction of a Vbe under vcc (a diode-connected cell from vcc with an rsil divider across it), so Q3 and Q4 keep about 0.17 V of Vcb at any supply, an hv NMOS tail replaces the common resistor, and the ib reference and PMOS mirror are cascoded so the tail and sink currents hold within about 0.1%. The mixer now turns -0.05 degrees.
+* A mirror of ib pulling vb_gm down, with a cascode gate on vb_gm, made a positive loop whose operating point had ib at vcc and the gm pair off. vb_gm is made passive.
+* A plain divider for vb_gm (0.88 vcc) left 12% of the step on Q3 and Q4. The fraction of a Vbe under vcc follows 48.9 mV of a 50 mV step.
+* The turnaround cascode left saturation at ss_cold, because the PMOS mirror gate sits near 0.38 V there. It is wider, with a lower gate tap.
+* On the 100 ns ramp the gm pair carried the whole supply (1.58 V at ff_cold), because vb_gm sat on 1.35 pF charged by 100 uA after the core started. vb_gm now rises with vcc.
+* The LO buffer's temperature-flat base bias (a Vbe multiplier on a PTAT resistor) held the LO bases low through its 21.7 kohm divider while the tail was already on, so the LO pair reached 1.508 V at ff_cold on the 100 ns ramp. Its decoupling capacitor goes to vcc, which gives 1.443 V.
+* The quad sink and LO tail Vds were PTAT drops (0.18 to 0.29 V over temperature), so at ss_cold and 1.38 V the sinks sat at 0.18 V and the LO tail at 0.16 V, and at ss_hot the quad reached 0.33 V of forward Vbc at -25 dBm. Both base feeds are now Vbe multipliers on a PTAT resistor, which hold the sink Vds at 0.22 V and the LO tail at 0.26 V from -40 to 105 C, and the forward Vbc at 0.23 V.
+
+LNA
+~~~
+
+* Four Nx=10 devices at 1 mA each could not reach 50 ohm with any Le, because the base-collector capacitance shunts the degenerated input (about 30 ohm). An L-section lifts it to 50 ohm.
+* A low-pass L-section (shunt capacitor and a larger Lg) put Lg's loss on the low-impedance side, with NF 3.65 dB at tt and 5.8 dB at ss_hot and S11 of -9.9 dB at ss_hot. A high-pass L-section (shunt coil at the pad, series DC block) gives 3.09 and 5.07 dB.
+* Rollett K fell to -0.38 near 49 GHz with Lb at w^2 Lb Cpi = 0.21, with |S11| and |S22| near 0.95 there, because Lb's reactance keeps Q2's base from being an AC ground at high frequency. Lb went from 170 to 130 pH and an 8 ohm rsil sits in the tank capacitor's arm, which makes the tank lossy above the band. w^2 Lb Cpi is 0.15 to 0.18 since then, under the planned 0.2 to 0.3.
+* A long rsil across Lb made K worse (-0.79 at 37 GHz), because a long rsil brings its own substrate capacitance. A series rsil in Q2's base cost 0.7 dB of NF. Neither is used.
+* Q1's current started at 3.89 mA, because the diode-connected reference loses about 41/beta of ib to base currents and Le's loss drops 4 mV. The reference's emitter rsil is trimmed by about 2 mV. A beta helper does not fit under the 1.0 V limit on ib.
+* The top netlist's wire loads moved the gain peak to 23.25 GHz. The tank MIM went from 216 to 188 fF.
+* In ngspice a vector named ``h`` clashes with a built-in constant, and ``meas`` does not run on noise results.
 
 Whole chain
 ~~~~~~~~~~~
 
+* The first chain runs at ss_cold reached their operating point only through ngspice's transient fallback. The chain's measurement refuses a run whose PTAT core node sits under 20 mV, so a core left off by the fallback cannot pass as a result. The runs so far all had the core on.
 * ngspice's ``vecmax(a, b)`` forms a complex number, so the first start-up bench read Vce too low. Vce is now taken by one script over every npn13G2 of the flattened netlist, in every transient.
+
+Cascaded noise estimate
+~~~~~~~~~~~~~~~~~~~~~~~
+
+* A ``.save`` line in the netlist stopped the noise runs ("no data saved for Noise analysis"). The save list sits in the control loop after each reset.
+* Per-device noise vectors appear only when ``.noise`` is given a summary count of 1. ngspice also writes component vectors (``_rb``, ``_ic`` and duplicate ``_flicker`` names), so the script keeps the device totals only and checks that they add up to ``onoise_spectrum``.
+* 100 uA of quad forcing put 0.24 V of forward Vbc on the on quad device at ss_hot. 70 uA gives at least 9 Vt of drive at every corner.
+* The IF transfer for the band weights is taken with a current injected at the quad collectors, because a current injected at the emitters is mostly carried away by the fold network at 8 GHz.
+* The estimate misses 8 dB at tt (9.9 dB). The largest term is the on quad device's own noise: the 300 pH fold coil and the 1 pF fold capacitor are series-resonant near 9.2 GHz, about 6 ohm at the quad emitters at 8 GHz, so a fully on quad device amplifies its base-resistance and shot noise into the IF. The estimate counts it as a device that conducts half of every LO period, which is an upper bound.
