@@ -2,40 +2,48 @@
 
 .subckt if_buffer in_p in_n out_p out_n vcc gnd ib
 
-* reference diode with a PTAT overdrive on top
-* The sinks see the reference gate voltage plus ib times xrover, a PTAT drop that does not
-* move with rsil, so their current follows the NMOS and rises with temperature rather than
-* falling as 1/R. Against the fixed 50 ohm load this holds the follower's 1/gm within 9 to
-* 14 ohm over the corners, where a plain mirror of ib would give 7 to 15 ohm.
-xrover ib ref gnd rsil w=1u l=330u ; 2.3 kohm, 0.23 V of overdrive at 100 uA
+* reference diode
+xrover ib ref gnd rsil w=1u l=330u ; 2.3 kohm, lifts the cascode gate 0.23 V above ref at 100 uA
 xmref ref ref gnd gnd sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; wide and near threshold, so ib stays under 0.95 V at ss_cold
 
+* copy of ib with its PTAT drop
+* The copy current through xrset puts setgate a PTAT drop below the diode gate, so xmsinkfeed
+* runs with that drop as overdrive. Its current then follows the PMOS and rises with
+* temperature rather than falling as 1/R, which holds the follower's 1/gm within 9 to 13 ohm
+* against the fixed 50 ohm load over the corners.
+xmcascode setgate ib copy gnd sg13_hv_nmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; wide for a low Vgs, so xmcopy keeps 0.15 V or more
+xmcopy copy ref gnd gnd sg13_hv_nmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 3/4 of xmref, 62 uA at tt with the low Vds under the cascode
+xrset feed setgate gnd rsil w=0.5u l=264u ; 3.6 kohm, 0.23 V of overdrive at tt
+xmfeed feed feed vcc vcc sg13_hv_pmos w=1920u l=8u ng=96 as=370.8p ad=364.8p ps=1997u pd=1956u ; matches xmstack
+
+* sink reference
+xmsinkfeed sink_base setgate vcc vcc sg13_hv_pmos w=310u l=2u ng=16 as=64.71p ad=58.9p ps=355.4u pd=316.1u ; 250 uA at tt, a tenth of a follower
+xqsinkref sink_base sink_base gnd gnd npn13G2 Nx=1 ; one unit at the density of the sinks
+xcsink sink_base gnd cap_cmim w=18u l=18u ; 0.5 pF, holds the sink bases against the output common mode
+
 * follower sinks
-xmsinkp out_p ib gnd gnd sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u ; 2.5 mA at tt, no wider because its drain loads the output
-xmsinkn out_n ib gnd gnd sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u ; as xmsinkp
+* The sinks are HBTs because an hv NMOS sink of this current puts about 150 fF and 5 mS
+* on each output at 8 GHz, which costs 0.7 dB against 50 ohm.
+xqsinkp out_p sink_base gnd gnd npn13G2 Nx=10 ; ten units, about 35 fF on the output at 0.3 V
+xqsinkn out_n sink_base gnd gnd npn13G2 Nx=10 ; as xqsinkp
 
 * base bias stack
-* The copy is cascoded from ib because its drain would otherwise follow vcc, and the
-* stack current sets the sink Vds through xrdrop.
-xmcascode feed ib copy gnd sg13_hv_nmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; wide for a low Vgs, so xmcopy keeps 0.15 V or more
-xmcopy copy ref gnd gnd sg13_hv_nmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 3/4 of xmref, 62 uA at tt with the low Vds under the cascode
-xmfeed feed feed vcc vcc sg13_hv_pmos w=960u l=4u ng=48 as=188.4p ad=182.4p ps=1019u pd=978.2u ; matches xmstack
-xmstack vbias feed vcc vcc sg13_hv_pmos w=960u l=4u ng=48 as=188.4p ad=182.4p ps=1019u pd=978.2u ; weak inversion, so 0.27 V of Vds at ss_cold and 1.38 V still saturates it
-xmpassrep repbase gnd vbias vbias sg13_hv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; xmpassp scaled by the replica current, about 1/45, to repeat its base-current drop
+xmstack vbias feed vcc vcc sg13_hv_pmos w=1920u l=8u ng=96 as=370.8p ad=364.8p ps=1997u pd=1956u ; weak inversion and long, so vbias moves under 2 mV on a 50 mV step
+xmpassrep repbase gnd vbias vbias sg13_hv_pmos w=0.5u l=7u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the base-current drop of xmpassp within 6 mV at ss_hot, where that drop is largest
 xqrep vbias repbase drop gnd npn13G2 Nx=1 ; replica of the follower Vbe
-xrdrop drop gnd gnd rsil w=0.5u l=500u ; 6.9 kohm, sets the sink Vds near 0.3 V at tt
+xrdrop drop gnd gnd rsil w=0.5u l=525u ; 7.2 kohm, sets the sink Vce to 0.34 V at tt and 0.30 V at ss_hot
 xcbias vcc vbias cap_cmim w=30u l=30u ; 1.35 pF, to vcc so the bases rise with a fast supply ramp
 
 * base feeds
-xmpassp base_p gnd vbias vbias sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 to 7 kohm with a few fF, where rsil would add 17 fF
-xmpassn base_n gnd vbias vbias sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmpassp
+xmpassp base_p gnd vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 6 to 12 kohm on the mixer load with a few fF, where rsil would add 17 fF
+xmpassn base_n gnd vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xmpassp
 
 * input coupling
-xcinp in_p base_p cap_cmim w=26u l=26u ; 1 pF, 40 times the follower input
-xcinn in_n base_n cap_cmim w=26u l=26u ; as xcinp
+xcinp in_p base_p cap_cmim w=36.5u l=36.5u ; 2 pF, 100 times the follower input
+xcinn in_n base_n cap_cmim w=36.5u l=36.5u ; as xcinp
 
 * followers
-xqfp vcc base_p out_p gnd npn13G2 Nx=6 ; gain from a 300 ohm node is flat from Nx 6 to 10, and 6 has the least input capacitance
+xqfp vcc base_p out_p gnd npn13G2 Nx=6 ; each added unit buys about 0.08 dB here and costs about 0.14 dB of mixer gain for its 2.2 fF of input
 xqfn vcc base_n out_n gnd npn13G2 Nx=6 ; as xqfp
 
 .ends if_buffer
