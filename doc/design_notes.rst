@@ -22,6 +22,10 @@ IF buffer
 * A 0.07 V PTAT overdrive on the sinks left their current widely spread (0.38 mA at ss_hot, in triode). The overdrive is 0.23 V and the reference NMOS is wider.
 * Nx=4 followers gave 0.64 at 8 GHz, because re is 7.1 ohm and a 440 um sink drain (about 0.6 pF) cost 0.5 dB. The sinks are 320 um and the followers Nx=6.
 * On the 100 ns ramp the follower Vce reached 1.497 V at ff_cold, because the base bias was decoupled to ground and held the bases down. The decoupling capacitor goes to vcc.
+* In the whole chain the buffer gave only 0.66 at tt and 0.59 at ss_hot, against 0.74 planned. Each hv NMOS sink put about 150 fF and 5 mS on its output at 8 GHz, which cost about 0.7 dB against 50 ohm, and a wider or longer NMOS was no better. The sinks are npn13G2 Nx=10 devices mirrored from one Nx=1 diode (about 35 fF and 0.4 mS). Their current is set by a PMOS whose overdrive is a PTAT drop under the stack's own PMOS diode, so it follows the PMOS and rises with temperature instead of falling as 1/R. The base feeds were halved (about 8 kohm) and the coupling capacitors doubled to 2 pF, which also lowers the load on the mixer's IF node (21 fF and 8 kohm). The buffer now gives 0.73 at tt and 0.68 at ss_hot.
+* An NMOS set device feeding a PMOS diode and a mirror of four needed 1.3 V of Vsg, left the NMOS in triode at 0.2 V and moved the gain 0.084 dB on a 50 mV step. A PMOS set device driven from the stack diode replaced it.
+* A 400 um set PMOS ran the followers at 3.0 mA (9.6 mW), and the sinks fell to 0.165 V of Vce at ss_hot because the replica repeated only half of the base-current drop. The set PMOS is 310 um, the replica pass device 7 um long, and the drop resistor 7.2 kohm.
+* A 50 mV step still turns the buffer's G1 by -0.055 degrees at ss_hot, against a share of 0.05. The followers' base-collector depletion capacitance moves with vcc (75 aF a side per 50 mV at the 423 ohm IF node). A dummy junction to cancel it added 16 fF to the input, and a higher base made it worse, so this is left open.
 
 Mixer and LO buffer
 ~~~~~~~~~~~~~~~~~~~
