@@ -12,9 +12,10 @@ xfold_sp fold_p_sp fold_n_sp vcc 0 fold_coils
 vport1 rf_in_sp 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out_sp 0 dc 0 ac 1 portnum 2 z0 50
 
-* copy loaded by the mixer alone, for S11, the cascode node and the bias point
+* copy loaded by the mixer alone, for S11, the cascode node, the bias point and the supply step
+* This copy has a supply of its own, so that the step moves the LNA alone.
 xbias vcc 0 ib ibmix iblo ibif bias
-xdut rf_in rf_out vcc 0 ib lna
+xdut rf_in rf_out vcc_lna 0 ib lna
 xbal rf_out rf_p vb_gm rf_n 0 rf_balun
 xmix rf_p rf_n vb_gm fold_p fold_n vcc vcc if_p if_n vcc 0 ibmix mixer
 xfold fold_p fold_n vcc 0 fold_coils
@@ -26,6 +27,7 @@ rsource source rf_in 50
 iemitter 0 xdut.cascode dc 0 ac 0
 
 vcc vcc 0 {vdd}
+vlna vcc_lna 0 {vdd}
 
 .control
 * bias point
@@ -35,7 +37,11 @@ let q1_ma = 1e3*(@q.xdut.xq1a.qnpn13g2[ic]+@q.xdut.xq1b.qnpn13g2[ic]+@q.xdut.xq1
 let cbeo_q2 = 8.00e-16*(10*0.25)^0.975
 let cpi_q2 = @q.xdut.xq2.qnpn13g2[cbe]+@q.xdut.xq2.qnpn13g2[cbex]+cbeo_q2
 let lb_cpi = (2*pi*24e9)^2*@l.xdut.xlb.lcoil[inductance]*cpi_q2
+let q1_vce_v = v(xdut.cascode)
+let lowered = v(vcc) - 0.05
+set lowered_v = $&lowered
 echo "q1_ma = $&q1_ma"
+echo "q1_vce_v = $&q1_vce_v"
 echo "lb_cpi = $&lb_cpi"
 
 * two-port, written for the post script
@@ -55,5 +61,21 @@ alter @iemitter[acmag] = 1
 ac dec 100 1e9 50e9
 let ze_real = real(v(xdut.cascode))
 meas ac ze_min_ohm min ze_real
+
+* gain into the gm bases at 24 GHz, at vdd and with the LNA alone 50 mV lower
+alter @iemitter[acmag] = 0
+alter @vsource[acmag] = 2
+ac lin 1 24e9 24e9
+let nominal_db = db(v(rf_p) - v(rf_n))
+let nominal_deg = 180/pi*cph(v(rf_p) - v(rf_n))
+set nominal_db = $&nominal_db
+set nominal_deg = $&nominal_deg
+alter vlna dc = $lowered_v
+op
+ac lin 1 24e9 24e9
+let supply_step_db = db(v(rf_p) - v(rf_n)) - $nominal_db
+let supply_step_deg = 180/pi*cph(v(rf_p) - v(rf_n)) - $nominal_deg
+echo "supply_step_db = $&supply_step_db"
+echo "supply_step_deg = $&supply_step_deg"
 .endc
 .end
