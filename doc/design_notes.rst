@@ -3,6 +3,160 @@ Design notes
 
 These notes keep the design failures met while furlrx was built, each with its cause and fix, and the tables the design review asked for. Figures name the run that made them. All of them come from the schematic (no block is drawn yet) unless a line says otherwise.
 
+Gain per corner
+---------------
+
+The table splits the conversion gain into stage gains, read from the chain bench's -40 dBm runs at RF phases 0 and 90 degrees by ``python3 -m measure.gain_table build/signoff/furlrx/spec/chain tt ss_cold ss_hot ff_cold ff_hot`` after ``signoff run signoff/furlrx.toml``. The LNA's gain runs from the matched port (half the source EMF) to the gm bases at 24 GHz, differential. The mixer's runs from the gm bases to its IF load nodes, and the IF buffer's from those nodes to the 100 ohm load, both for the wanted product at 8 GHz with the image separated. The LO swing is the 16 GHz amplitude between the quad bases. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LNA (dB)
+     - Mixer (dB)
+     - IF buffer (dB)
+     - Conversion gain (dB)
+     - LO at quad bases (V peak)
+   * - tt
+     - 18.24
+     - 0.50
+     - -2.78
+     - 12.96
+     - 0.37
+   * - ss_cold
+     - 18.37
+     - 0.07
+     - -3.19
+     - 12.23
+     - 0.28
+   * - ss_hot
+     - 17.98
+     - -0.79
+     - -3.30
+     - 10.88
+     - 0.40
+   * - ff_cold
+     - 17.45
+     - 1.32
+     - -2.36
+     - 13.40
+     - 0.30
+   * - ff_hot
+     - 17.68
+     - 0.91
+     - -2.44
+     - 13.14
+     - 0.46
+
+The LNA holds its gain within 0.9 dB over the corners because its tank (peaking near 27 GHz alone) and the step-up RF balun form a double-tuned pair, which keeps 24 GHz on a flat part of the response when the tank shifts. The mixer loses 1.3 dB from tt to ss_hot and the IF buffer 0.5 dB. The plan's terms are seen in these figures as follows. The IF pole is the mixer's 300 ohm loads against the quad collectors and the IF buffer's 21 fF input. The follower's 1/gm, re and rb over beta work against 50 ohm a side, and give 0.73 at tt and 0.68 at ss_hot. The LO runs at 0.28 to 0.46 V peak, above the planned 0.25 V, because the mixer's gain fell at a smaller swing. The quad sinks put about 150 fF on each fold node, which the 300 pH fold coils tune out. The fold node's loaded Q is about 1, set by the quad's emitter resistance rather than an rsil resistor. These terms were not simulated one by one, so the table gives their sum per stage only.
+
+Supply step
+-----------
+
+``chain_supply`` runs the chain at the corner's supply and 50 mV below it. The ghost sideband is the level of each sideband that 20 mV of supply ripple puts on a beat tone, worked out from the complex change of G1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain shift (dB)
+     - Phase shift (degrees)
+     - Ghost sideband (dBc)
+   * - tt
+     - 0.017
+     - -0.079
+     - -66.4
+   * - ss_cold
+     - 0.037
+     - -0.420
+     - -55.5
+   * - ss_hot
+     - 0.039
+     - -0.082
+     - -60.6
+   * - ff_cold
+     - 0.011
+     - -0.052
+     - -70.2
+   * - ff_hot
+     - 0.029
+     - +0.013
+     - -63.5
+
+At ss_cold the LNA's Q2 base reference needs more than 1.38 V, so its PMOS feed leaves saturation at the low supply and Q2's base follows vcc, which gives most of the -0.42 degrees there.
+
+Headroom at 1.38 V
+------------------
+
+The least drain-source voltage of each hv MOS current source over the lowered-supply runs of ``chain_supply`` (1.38 V) at ss_cold and ss_hot, from ``python3 -m measure.headroom build/signoff/furlrx/spec/chain_supply/CORNER chain_drop_p0.raw chain_drop_p90.raw``. Pass devices and switches (the IF buffer's base feeds, the start-up sense and pull-up devices) are left out, since they are not current sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - ss_cold (V)
+     - ss_hot (V)
+   * - xlna.xmpfeed
+     - Q2 base reference feed
+     - 0.021
+     - 0.110
+   * - xifbuf.xmcopy
+     - IF base stack copy
+     - 0.144
+     - 0.224
+   * - xmix.xmturn_cas
+     - mixer turnaround cascode
+     - 0.180
+     - 0.155
+   * - xmix.xmturn
+     - mixer turnaround
+     - 0.208
+     - 0.331
+   * - xmix.xmsink_p, xmsink_n
+     - quad sinks
+     - 0.212
+     - 0.212
+   * - xifbuf.xmcascode
+     - IF base stack cascode
+     - 0.220
+     - 0.143
+   * - xlobuf.xmpbias
+     - LO base feed
+     - 0.223
+     - 0.332
+   * - xifbuf.xmstack
+     - IF base stack PMOS
+     - 0.229
+     - 0.191
+   * - xmix.xmref
+     - mixer ib diode
+     - 0.235
+     - 0.290
+   * - xlobuf.xmtail
+     - LO buffer tail
+     - 0.238
+     - 0.227
+   * - xmix.xmtail
+     - gm pair tail
+     - 0.262
+     - 0.365
+   * - xmix.xmpquad
+     - quad base feed
+     - 0.286
+     - 0.405
+   * - xbias.xmlna, xmmix, xmlo, xmif
+     - reference outputs
+     - 0.44 to 0.54
+     - 0.42 to 0.63
+
+The LNA's Q2 base feed is in triode at ss_cold and 1.38 V, as described above. Every other source keeps at least 0.14 V.
+
+Run time
+--------
+
+The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step, the whole chain with 60 HBTs and 37 hv MOS devices) took 28 s on one thread at tt, about 7 s a transient, measured while other simulations shared the machine. A whole ``signoff run`` counts 102 chain transients (chain and chain_p1db four a corner each, chain_supply four a corner, cascade_noise two a corner, and 32 for the eight mismatch samples), 15 start-up ramps and 15 more for the planted fault. On 8 cores it took between 2 and 3.5 minutes of wall time.
+
 Design failures
 ---------------
 
@@ -57,6 +211,11 @@ LNA
 * Q1's current started at 3.89 mA, because the diode-connected reference loses about 41/beta of ib to base currents and Le's loss drops 4 mV. The reference's emitter rsil is trimmed by about 2 mV. A beta helper does not fit under the 1.0 V limit on ib.
 * The top netlist's wire loads moved the gain peak to 23.25 GHz. The tank MIM went from 216 to 188 fF.
 * In ngspice a vector named ``h`` clashes with a built-in constant, and ``meas`` does not run on noise results.
+* In the whole chain the first LNA left the conversion gain at 4.75 dB at ss_hot, where the LNA alone lost 3 dB (Q1 at 3.28 mA from an 82 uA reference, the tank peak near 23 GHz). The tank now peaks near 27 GHz alone and forms a double-tuned pair with a step-up RF balun (lp 190 pH, ls 300 pH), which holds the LNA's gain within 0.9 dB over the corners.
+* With Q2's base on vcc, Q1's collector followed the supply, and Q1's 53 fF of base-collector capacitance turned G1 by 0.36 degree per 50 mV. Q2's base now sits on a reference of 1.54 Vbe plus a PTAT drop (1.35 V at tt), fed by a PMOS from vcc, so Q1's collector holds near 0.5 V. At ss_cold and 1.38 V the reference needs more than the supply, its feed leaves saturation and Q2's base follows vcc as before, which leaves -0.42 degrees there.
+* Q2's collector junctions still grow as vcc falls. An Nx=5 HBT with its base on the tank and its emitter and collector on Q2's base reference, 0.16 V forward, has a capacitance that falls instead, and holds the LNA within 0.06 degree per 50 mV at tt, ss_hot and ff_cold.
+* A larger Lb pulled Rollett K down near 50 GHz (1.6 at 120 pH). Lb is 90 pH, so w^2 Lb Cpi is 0.11 to 0.12, under the planned 0.2 to 0.3 and far from 1. The base inductor gives less transconductance boost than planned.
+* On a 100 ns ramp Q2's base reference has to rise at once, or Q2's emitter stays low. Its AC ground returns to vcc, and a gate capacitor holds the feed PMOS on while the supply ramps.
 
 Whole chain
 ~~~~~~~~~~~
