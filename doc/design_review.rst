@@ -16,7 +16,7 @@ The plan of furlrx was reviewed before design work started, by reading it agains
      - serious
      - The base inductor on Q2 turns the real part into Q2's emitter negative through Q2's Cmu long before w^2 Lb Cpi reaches 1. With Q2 of two Nx=10 devices at tt the LNA input real part falls to 2.5 ohm at w^2 Lb Cpi = 0.5 and to -10.9 ohm at 0.6 (S11 of +2.2 dB). At ss_cold, 0.5 is already negative above 36 GHz. Port K and delta cannot see a pole inside the LNA.
      - Lb is sized for w^2 Lb Cpi of 0.2 to 0.3, with Cpi including cbeo. The real part into Q2's emitter is held above 0 from 1 to 50 GHz at every corner. A bias kick with no RF must ring down.
-     - ``lna_sp.ze_min_ohm`` and ``lna_sp.lb_cpi`` at every corner, ``lna_kick.kick_decay_ratio`` at every corner (recorded)
+     - ``lna_sp.ze_min_ohm`` and ``lna_sp.lb_cpi`` at every corner, and the project's row lna_ring_down (``lna_kick.kick_decay_ratio``) at every corner
    * - R2
      - serious
      - The first level plan of 9 dB left out the IF pole (25 to 30 fF on 400 ohm), the follower's re and rb over beta against 50 ohm, the LO's loss against 2/pi and the quad sink's 55 to 85 fF at 24 GHz. With them tt came near 6 dB and ss_hot (rsil 1.42 times, follower 1/gm up) at 3 to 5.9 dB.
@@ -41,12 +41,12 @@ The plan of furlrx was reviewed before design work started, by reading it agains
      - moderate
      - A balun of two coupled coils has no centre tap, so the gm bias reaches nothing.
      - Three coupled coils with a centre tap.
-     - The chain's operating point, Q3 and Q4 at their planned current
+     - The chain's operating point: Q3 and Q4 at 1.0 mA a side at tt, read from the mixer's bias point
    * - R7
      - moderate
      - The noise cascade took the 12 dB port voltage gain as a Friis gain (the available gain is near 6 dB) and came out at 8.4 dB, not 6. A .noise with the LO frozen counts the wrong bands. The mixer alone is at least 1.2 kohm at the gm bases.
      - Noise budgeted as resistance at the gm bases (the mixer and IF buffer at most 2.3 kohm, the LNA gain raised), and a band-by-band estimate.
-     - ``cascade_noise.nf_estimate_db`` (stretch, not built yet)
+     - ``cascade_noise.nf_estimate_db`` (stretch)
    * - R8
      - moderate
      - Q2's collector follows vcc, so its Cjc detunes the LNA tank by 0.1 to 0.16% on a 50 mV step, 0.02 to 0.07 dB at ss_hot where the tank sits off its centre.
@@ -81,7 +81,7 @@ The plan of furlrx was reviewed before design work started, by reading it agains
      - moderate
      - G1 is complex, but the supply row compares only its size. On a 50 mV step the gm collectors follow vcc and their Cbc moves about 1%, which can turn the phase of a Q = 3 fold node by about 0.9 degrees while its amplitude barely moves. One degree over the chain gives, with 20 mV of ripple, a sideband near -49 dBc that the 0.1 dB row passes.
      - The chain's supply bench also prints the phase change of G1 and the ghost sideband level worked out from the complex change of G1 (``chain_supply.ghost_dbc``), and the model is to take the complex slope for its ripple record. The 0.1 dB row stays.
-     - ``chain_supply.phase_shift_deg`` and ``chain_supply.ghost_dbc`` at every corner
+     - the project's row supply_ghost_sideband (``chain_supply.ghost_dbc`` at most -53 dBc) and ``chain_supply.phase_shift_deg`` at every corner
    * - C2
      - moderate
      - The gm pair's collectors sit at vcc through coils and their emitters only I Rdeg above ground (about 80 mV at -40 C), so their Vce reaches 1.50 V at ff_cold before any signal, and passes it at -25 dBm input where no run measured Vce.

@@ -28,26 +28,26 @@ Every row of the specification is in the table, with the project's own rows (lna
 
 | Row | Limit | At tt | Worst | Corner | From |
 |---|---|---|---|---|---|
-| conversion_gain_typical | at least 6 dB | 11.44 | 11.44 | tt | schematic |
-| conversion_gain | at least 6 dB | 11.44 | 6.526 | ss_hot | schematic |
-| conversion_gain_mismatch | at least 6 dB |  | 10.87 | tt sample 6 | schematic |
-| input_compression | at most 1 dB | 0.206 | 0.3805 | ff_cold | schematic |
-| supply_gain_shift | at most 0.1 dB | 0.03365 | 0.06931 | ss_hot | schematic |
-| lna_noise_figure | at most 6 dB | 3.092 | 5.067 | ss_hot | schematic |
-| input_match | at most -10 dB | -23.1 | -12.52 | ff_cold | schematic |
-| rollett_k | at least 1 | 1.577 | 1.182 | ff_cold | schematic |
-| rollett_delta | at most 1 | 0.7591 | 0.7594 | ff_cold | schematic |
-| base_inductor_margin | at most 1 | 0.1641 | 0.1801 | ss_cold | schematic |
-| cascode_node_resistance | at least 0 ohm | 2.763 | 1.947 | ff_cold | schematic |
-| power | at most 35 mW | 26.17 | 26.17 | tt | schematic |
-| vce_max | at most 1.5 V | 1.359 | 1.457 | ff_cold | schematic |
-| vce_max_startup | at most 1.5 V | 1.324 | 1.439 | ff_cold | schematic |
+| conversion_gain_typical | at least 6 dB | 12.96 | 12.96 | tt | schematic |
+| conversion_gain | at least 6 dB | 12.96 | 10.88 | ss_hot | schematic |
+| conversion_gain_mismatch | at least 6 dB |  | 12.55 | tt sample 6 | schematic |
+| input_compression | at most 1 dB | 0.2723 | 0.571 | ss_cold | schematic |
+| supply_gain_shift | at most 0.1 dB | 0.01707 | 0.03888 | ss_hot | schematic |
+| lna_noise_figure | at most 6 dB | 3.168 | 4.967 | ss_hot | schematic |
+| input_match | at most -10 dB | -21.25 | -13.09 | ff_cold | schematic |
+| rollett_k | at least 1 | 3.161 | 2.766 | ff_hot | schematic |
+| rollett_delta | at most 1 | 0.734 | 0.7344 | ff_cold | schematic |
+| base_inductor_margin | at most 1 | 0.113 | 0.1243 | ss_cold | schematic |
+| cascode_node_resistance | at least 0 ohm | 5.067 | 3.726 | ff_cold | schematic |
+| power | at most 35 mW | 26.39 | 26.39 | tt | schematic |
+| vce_max | at most 1.5 V | 1.367 | 1.461 | ff_cold | schematic |
+| vce_max_startup | at most 1.5 V | 1.346 | 1.437 | ff_cold | schematic |
 | bias_startup | at least 5 uA | 24.97 | 21.26 | ss_cold | schematic |
 | model_agreement | at most 1 dB | not measured | | | |
-| cascade_noise_figure (stretch) | at most 8 dB | 9.73 | 14.59 | ss_hot | schematic |
+| cascade_noise_figure (stretch) | at most 8 dB | 8.645 | 10.93 | ss_hot | schematic |
 | iip3 (stretch) | at least -16 dBm | not measured | | | |
-| lna_ring_down | at most 0.1 | 0.002113 | 0.006539 | ff_cold | schematic |
-| supply_ghost_sideband | at most -53 dBc | -55.48 | -52.38 | ss_hot | schematic |
+| lna_ring_down | at most 0.1 | 0.001892 | 0.01711 | ss_hot | schematic |
+| supply_ghost_sideband | at most -53 dBc | -66.39 | -55.45 | ss_cold | schematic |
 
 <!-- end of results -->
 
