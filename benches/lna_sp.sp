@@ -63,8 +63,12 @@ let ze_real = real(v(xdut.cascode))
 meas ac ze_min_ohm min ze_real
 
 * gain into the gm bases at 24 GHz, at vdd and with the LNA alone 50 mV lower
+* Both operating points are solved again at a tighter tolerance, because the default one
+* leaves errors of a few tenths of a percent in Q1's current, as large as the effect itself.
 alter @iemitter[acmag] = 0
 alter @vsource[acmag] = 2
+option reltol=1e-4
+op
 ac lin 1 24e9 24e9
 let nominal_db = db(v(rf_p) - v(rf_n))
 let nominal_deg = 180/pi*cph(v(rf_p) - v(rf_n))

@@ -10,6 +10,7 @@ import pytest
 
 from measure import cascade, chain
 from measure.rawfile import RawFileError
+from tests.test_chain import write_raw as write_chain_raw
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -29,16 +30,8 @@ LOAD = "n.xdut.xmix.xrl_p.nr1"
 
 
 def write_raw(path, vectors, plot="Noise Spectral Density Curves"):
-    """Write a real-valued binary raw file as ngspice does."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: test", "Date: none", f"Plotname: {plot}", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
-        handle.write(table.tobytes())
+    """Write a raw file with a noise plot's name by default."""
+    write_chain_raw(path, vectors, plot)
 
 
 def known_psd():

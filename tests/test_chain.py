@@ -14,11 +14,11 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def write_raw(path, vectors):
+def write_raw(path, vectors, plot="Transient Analysis"):
     """Write a real-valued binary raw file as ngspice does."""
     names = list(vectors)
     points = len(vectors[names[0]])
-    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+    lines = ["Title: test", "Date: none", f"Plotname: {plot}", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
