@@ -1,4 +1,4 @@
-furlrx lna_sp: S-parameters, input match, cascode node and Q1 bias
+furlrx lna_sp: S-parameters, input match, cascode node, Q1 bias and supply step
 .include cells/passives.sp
 .include cells/furlrx.sp
 

@@ -2,7 +2,7 @@
 
 * RF balun from the LNA to the gm pair, with its wire loads
 .subckt rf_balun lna_out rf_p vb_gm rf_n gnd
-xbalun lna_out gnd rf_p vb_gm rf_n balun lp=190p ls=300p k=0.8 ks=0.7 f=24e9
+xbalun lna_out gnd rf_p vb_gm rf_n balun lp=190p ls=300p k=0.8 ks=0.7 f=24e9 ; steps the tank up about 1.85 times into the gm bases, near the best for their 12 fF of differential load
 xwire_lna lna_out gnd cparasitic c=10f
 xwire_rf_p rf_p gnd cparasitic c=8f
 xwire_rf_n rf_n gnd cparasitic c=8f
