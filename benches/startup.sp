@@ -21,13 +21,16 @@ foreach ramp 100e-9 10e-6 1e-3
   alterparam ramp = $ramp
   reset
   save all @q.xdut.xbias.xqa.qnpn13g2[ic]
+  * run on after the ramp, because the blocks settle after the supply does
   let tstep = $ramp / 1000
   let tmax = $ramp / 200
-  tran $&tstep $ramp 0 $&tmax uic
+  let tstop = 2 * $ramp + 500e-9
+  tran $&tstep $&tstop 0 $&tmax uic
 
   * take the core current at the end of the ramp
   let icore = @q.xdut.xbias.xqa.qnpn13g2[ic]
-  let last = length(icore) - 1
+  let settled = time ge $ramp
+  let last = length(icore) - length(icore) * mean(settled)
   let core_end = icore[last]
   if core_end < core_worst
     let core_worst = core_end

@@ -221,6 +221,7 @@ Whole chain
 ~~~~~~~~~~~
 
 * The first chain runs at ss_cold reached their operating point only through ngspice's transient fallback. The chain's measurement refuses a run whose PTAT core node sits under 20 mV, so a core left off by the fallback cannot pass as a result. The runs so far all had the core on.
+* The start-up bench first stopped at the end of each ramp and read at most 1.437 V. Run on for twice the ramp plus 500 ns, it shows the blocks settling after the supply: at ff_cold the quad sinks pull the quad emitters to ground about 45 ns after a 100 ns ramp while the quad bases are still rising, so the quad carries 1.578 V, and at ff_hot an IF follower reaches 1.572 V about 260 ns after the ramp. Returning the quad base bias capacitor to vcc did not help and was not kept. This is open: the quad base feed and the sinks must come up in the right order.
 * ngspice's ``vecmax(a, b)`` forms a complex number, so the first start-up bench read Vce too low. Vce is now taken by one script over every npn13G2 of the flattened netlist, in every transient.
 
 Cascaded noise estimate
