@@ -215,7 +215,11 @@ LNA
 * With Q2's base on vcc, Q1's collector followed the supply, and Q1's 53 fF of base-collector capacitance turned G1 by 0.36 degree per 50 mV. Q2's base now sits on a reference of 1.54 Vbe plus a PTAT drop (1.35 V at tt), fed by a PMOS from vcc, so Q1's collector holds near 0.5 V. At ss_cold and 1.38 V the reference needs more than the supply, its feed leaves saturation and Q2's base follows vcc as before, which leaves -0.42 degrees there.
 * Q2's collector junctions still grow as vcc falls. An Nx=5 HBT with its base on the tank and its emitter and collector on Q2's base reference, 0.16 V forward, has a capacitance that falls instead, and holds the LNA within 0.06 degree per 50 mV at tt, ss_hot and ff_cold.
 * A larger Lb pulled Rollett K down near 50 GHz (1.6 at 120 pH). Lb is 90 pH, so w^2 Lb Cpi is 0.11 to 0.12, under the planned 0.2 to 0.3 and far from 1. The base inductor gives less transconductance boost than planned.
-* On a 100 ns ramp Q2's base reference has to rise at once, or Q2's emitter stays low. Its AC ground returns to vcc, and a gate capacitor holds the feed PMOS on while the supply ramps.
+* A plain 1.69 Vbe multiplier for Q2's base gave 1.175 V at ss_hot (Q1 Vce 0.41 V, S11 -10.0 dB) and 1.48 V at ff_cold, where its PMOS feed left saturation. The reference is 1.54 Vbe plus a 0.15 V PTAT drop from an ib-derived sink.
+* The 8 ohm rsil in the tank capacitor's arm was about 160 ohm of parallel loss at 24 GHz that grew with rsil, so the tank stayed near 53 ohm while gm fell at ss_hot. It was removed, which dropped K to 0.48 near 48 GHz, and Lb at 90 pH restores K of at least 2.8.
+* PMOS junction areas were first written in the wrong unit (a million times too large). AC results hardly moved, but at ff_cold the chain transient stopped at its first step and at tt the chain read 1.2 dB low. The areas follow the kit's finger formula.
+* The LNA's supply step read 0.037 dB and -0.16 degrees at ff_cold at the default tolerance, which was operating-point error (0.3% of Q1's current), not the step. ``lna_sp`` solves both points at reltol 1e-4.
+* On a 100 ns ramp Q2 reached 1.57 V at ff_cold because its base reference lagged vcc by 0.75 V, and the feed PMOS's gate rode up with vcc. Q2's base reference has to rise at once, or Q2's emitter stays low. Its AC ground returns to vcc, and a gate capacitor holds the feed PMOS on while the supply ramps.
 
 Whole chain
 ~~~~~~~~~~~
