@@ -41,7 +41,7 @@ Every row of the specification is in the table, with the project's own rows (lna
 | cascode_node_resistance | at least 0 ohm | 5.067 | 3.726 | ff_cold | schematic |
 | power | at most 35 mW | 26.39 | 26.39 | tt | schematic |
 | vce_max | at most 1.5 V | 1.367 | 1.461 | ff_cold | schematic |
-| vce_max_startup | at most 1.5 V | 1.346 | 1.437 | ff_cold | schematic |
+| vce_max_startup | at most 1.5 V | 1.493 | 1.578 | ff_cold | schematic |
 | bias_startup | at least 5 uA | 24.97 | 21.26 | ss_cold | schematic |
 | model_agreement | at most 1 dB | not measured | | | |
 | cascade_noise_figure (stretch) | at most 8 dB | 8.645 | 10.93 | ss_hot | schematic |
