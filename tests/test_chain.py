@@ -2,6 +2,7 @@
 
 import math
 import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -33,15 +34,24 @@ def tone(time, amplitude, frequency, phase_deg):
 
 # raw files
 
-def test_raw_divider_halves_the_pulse():
-    waves = read_raw(os.path.join(CASES, "raw_divider.raw"))
+@pytest.fixture
+def divider_raw(tmp_path):
+    """Run the divider case through ngspice, which writes raw_divider.raw beside the deck."""
+    deck = tmp_path / "raw_divider.sp"
+    deck.write_text(open(os.path.join(CASES, "raw_divider.sp")).read())
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    return tmp_path / "raw_divider.raw"
+
+
+def test_raw_divider_halves_the_pulse(divider_raw):
+    waves = read_raw(str(divider_raw))
     assert set(waves) == {"time", "v(vdd)", "i(vdd)", "v(x1.mid)"}
     assert np.allclose(waves["v(x1.mid)"], waves["v(vdd)"] / 2, atol=1e-9)
     assert waves["v(vdd)"].max() == pytest.approx(1.0)
 
 
-def test_raw_truncated_fails(tmp_path):
-    data = open(os.path.join(CASES, "raw_divider.raw"), "rb").read()
+def test_raw_truncated_fails(tmp_path, divider_raw):
+    data = open(divider_raw, "rb").read()
     broken = tmp_path / "short.raw"
     broken.write_bytes(data[: len(data) - 100])
     with pytest.raises(RawFileError):
