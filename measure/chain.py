@@ -55,8 +55,7 @@ class Run:
         for key in ("time", "v(rf_src)", "v(if_p)", "v(if_n)", "v(vcc)", "i(vvcc)", CORE_NODE):
             if key not in self.waves:
                 raise KeyError(f"{path}: vector {key} missing")
-        core = self.waves.get(CORE_NODE)
-        if core is None or float(np.min(core)) < CORE_MIN_V:
+        if float(np.min(self.waves[CORE_NODE])) < CORE_MIN_V:
             raise ValueError(f"{path}: the bias core is off ({CORE_NODE} under {CORE_MIN_V} V)")
         time = self.waves["time"]
         self.if_phasor = phasor(time, self.waves["v(if_p)"] - self.waves["v(if_n)"], F_IF)

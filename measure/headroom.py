@@ -30,7 +30,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     deck = os.path.join(arguments.folder, "run.sp")
-    terminals = [item for kind in KINDS for item in leaf_terminals(deck, arguments.root, leaf=kind)]
+    terminals = leaf_terminals(deck, arguments.root, leaf=KINDS)
     if not terminals:
         raise ValueError(f"no hv MOS found in {deck}")
     worst = {}

@@ -90,7 +90,11 @@ def read_deck(path, root):
 
 
 def leaf_terminals(path, root, leaf="npn13g2"):
-    """List (instance path, node names) for every instance of a leaf subcircuit, as ngspice names them."""
+    """List (instance path, node names) for every instance of a leaf subcircuit, as ngspice names them.
+
+    leaf is one subcircuit name or a tuple of them.
+    """
+    leaves = {leaf} if isinstance(leaf, str) else set(leaf)
     subcircuits, top = read_deck(path, root)
     found = []
 
@@ -98,7 +102,7 @@ def leaf_terminals(path, root, leaf="npn13g2"):
         for name, nodes, kind in instances:
             full = prefix + name
             mapped = [_map(node, prefix, mapping) for node in nodes]
-            if kind == leaf:
+            if kind in leaves:
                 found.append((full, mapped))
             elif kind in subcircuits:
                 pins = subcircuits[kind]["pins"]
