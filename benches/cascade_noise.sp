@@ -6,20 +6,21 @@ furlrx cascade_noise: cascaded noise figure, an estimate from .noise
 .include cells/furlrx.sp
 
 * antenna source, silent, with an AC port in series for .noise
-.param rf_dbm=-40 rf_phase=0
+.param rf_dbm=-40 rf_phase=0 sources_on=1
 .param rf_emf={sqrt(8*50*1e-3*10**(rf_dbm/10))}
 .param lo_emf={sqrt(8*50*1e-3*10**(-5/10))}
 * Both tones rise over 0.3 ns, because a hard start kicks the quad into forward Vbc.
-brf rf_src rf_port v=rf_emf*min(time/0.3e-9, 1)*sin(2*pi*24e9*time + rf_phase*pi/180)
+brf rf_src rf_port v=sources_on*rf_emf*min(time/0.3e-9, 1)*sin(2*pi*24e9*time + rf_phase*pi/180)
 vrf rf_port 0 dc 0 ac 1
 rrf rf_src rf_in 50 noisy=0
 
 * LO source, zero at the operating point
-blo lo_src 0 v=lo_emf*min(time/0.3e-9, 1)*sin(2*pi*16e9*time)
+blo lo_src 0 v=sources_on*lo_emf*min(time/0.3e-9, 1)*sin(2*pi*16e9*time)
 rlo lo_src lo_in 50
 
 * chip and its 100 ohm IF load, the load kept silent
-vvcc vcc 0 {vdd}
+* The flat PWL is there for the power-up transient of the operating-point check.
+vvcc vcc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 xdut rf_in lo_in if_p if_n vcc 0 furlrx
 rload if_p if_n 100 noisy=0
 
@@ -38,13 +39,25 @@ btemper celsius 0 v=temper
 .option method=gear reltol=1e-4
 
 .control
+* confirm the operating point against a power-up transient, RF and LO off
+alterparam sources_on=0
+reset
+op
+write op.raw
+let supply = v(vcc)
+set supply_v = $&supply
+alter @vvcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+tran 1n 2.6u 0 2n uic
+write settle.raw
+alter @vvcc[pwl] = [ 0 $supply_v 1 $supply_v ]
+alterparam sources_on=1
 
 * convert at RF phases 0 and 90 degrees
 foreach phase 0 90
   alterparam rf_phase=$phase
   reset
   save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat) v(xdut.xmix.base_p) v(xdut.xmix.base_n) v(celsius)
-  tran 0.5p 2.5n 0 0.5p
+  tran 0.5p 8n 0 0.5p
   write chain_cascade_p{$phase}.raw
 end
 

@@ -2,6 +2,7 @@ furlrx chain: conversion gain, image, power and Vce at -40 and -25 dBm
 .include cells/passives.sp
 .include cells/furlrx.sp
 .include benches/chain_fixture.sp
+.include benches/chain_save.sp
 
 .control
 * run both RF levels at RF phases 0 and 90 degrees
@@ -14,7 +15,7 @@ foreach dbm -40 -25
   foreach phase 0 90
     alterparam rf_phase=$phase
     reset
-    tran 0.5p 2.5n 0 0.5p
+    tran 0.5p 8n 0 0.5p
     write chain_{$tag}_p{$phase}.raw
   end
 end

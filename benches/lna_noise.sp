@@ -8,13 +8,25 @@ xbal rf_out rf_p vb_gm rf_n 0 rf_balun
 xmix rf_p rf_n vb_gm fold_p fold_n vcc vcc if_p if_n vcc 0 ibmix mixer
 xfold fold_p fold_n vcc 0 fold_coils
 
-vcc vcc 0 {vdd}
+* The flat PWL is there for the power-up transient of the operating-point check.
+vcc vcc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * source resistor kept silent, its noise is added at 290 K below
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0
 
 .control
+* confirm the operating point against a power-up transient
+op
+write op.raw
+let supply = v(vcc)
+set supply_v = $&supply
+alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+tran 1n 2.6u 0 2n uic
+write settle.raw
+alter @vcc[pwl] = [ 0 $supply_v 1 $supply_v ]
+
+* noise figure
 noise v(rf_p,rf_n) vsource lin 11 23.5e9 24.5e9
 setplot noise1
 let source_psd = 4*1.380649e-23*290*50

@@ -26,10 +26,23 @@ rsource source rf_in 50
 * test current into Q2's emitter, a node inside the cell
 iemitter 0 xdut.cascode dc 0 ac 0
 
-vcc vcc 0 {vdd}
-vlna vcc_lna 0 {vdd}
+* The flat PWLs are there for the power-up transient of the operating-point check.
+vcc vcc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vlna vcc_lna 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 .control
+* confirm the operating point against a power-up transient
+op
+write op.raw
+let supply = v(vcc)
+set supply_v = $&supply
+alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+alter @vlna[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+tran 1n 2.6u 0 2n uic
+write settle.raw
+alter @vcc[pwl] = [ 0 $supply_v 1 $supply_v ]
+alter @vlna[pwl] = [ 0 $supply_v 1 $supply_v ]
+
 * bias point
 op
 let q1_ma = 1e3*(@q.xdut.xq1a.qnpn13g2[ic]+@q.xdut.xq1b.qnpn13g2[ic]+@q.xdut.xq1c.qnpn13g2[ic]+@q.xdut.xq1d.qnpn13g2[ic])

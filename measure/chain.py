@@ -7,6 +7,7 @@ import os
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from measure.rawfile import read_raw
 from measure.vce import worst_over
@@ -17,21 +18,36 @@ SOURCE_OHM = 50.0
 LOAD_OHM = 100.0
 WINDOW_PERIODS = 8
 
+# end of the chain benches' records, and the window ends read from one long record
+CHAIN_STOP = 8e-9
+SETTLE_ENDS = (2.5e-9, 6e-9, 8e-9, 16e-9, 40e-9)
+
 # The PTAT core sits near 55 mV on its rsil when it runs. A failed operating point falls
 # back to a transient start, which can leave the self-biased core off, so such a run is refused.
 CORE_NODE = "v(xdut.xbias.ptat)"
 CORE_MIN_V = 0.02
+CORE_CURRENT = "@q.xdut.xbias.xqa.qnpn13g2[ic]"
 
 
-def phasor(time, value, frequency, periods=WINDOW_PERIODS):
-    """Complex amplitude at frequency over the last whole periods of a record."""
+def phasor(time, value, frequency, periods=WINDOW_PERIODS, end=None):
+    """Complex amplitude at frequency over whole periods ending at end (default: the record's end)."""
     span = periods / frequency
-    end = time[-1]
-    if end - time[0] < span * 1.0001:
-        raise ValueError(f"record of {end - time[0]:.3e} s is shorter than {periods} periods")
-    grid = np.linspace(end - span, end, 64 * periods, endpoint=False)
-    samples = np.interp(grid, time, value)
-    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+    end = time[-1] if end is None else end
+    if end > time[-1] * (1 + 1e-9) or end - time[0] < span * 1.0001:
+        raise ValueError(f"no {periods} whole periods of {frequency:.3e} Hz end at {end:.3e} s in the record")
+
+    # fit a cubic spline through the simulator's own points around the window
+    # Straight lines between points turn the 40 GHz RF + LO line into error that the uneven
+    # time step modulates onto 8 GHz (near -78 dBc). A spline keeps that error near -120 dBc.
+    first = max(int(np.searchsorted(time, end - span)) - 3, 0)
+    last = min(int(np.searchsorted(time, end)) + 4, len(time))
+    points, values = time[first:last], value[first:last]
+    rising = np.concatenate(([True], np.diff(points) > 0))
+    spline = CubicSpline(points[rising], values[rising])
+
+    # integrate over a fine even grid of whole periods
+    grid = np.linspace(end - span, end, 512 * periods, endpoint=False)
+    return 2.0 * np.mean(spline(grid) * np.exp(-2j * math.pi * frequency * grid))
 
 
 def separate(x0, x90):
@@ -57,25 +73,41 @@ class Run:
                 raise KeyError(f"{path}: vector {key} missing")
         if float(np.min(self.waves[CORE_NODE])) < CORE_MIN_V:
             raise ValueError(f"{path}: the bias core is off ({CORE_NODE} under {CORE_MIN_V} V)")
-        time = self.waves["time"]
-        self.if_phasor = phasor(time, self.waves["v(if_p)"] - self.waves["v(if_n)"], F_IF)
-        self.emf = abs(phasor(time, self.waves["v(rf_src)"], F_RF))
+        self.if_phasor = self.if_phasor_at(None)
+        self.emf = abs(phasor(self.waves["time"], self.waves["v(rf_src)"], F_RF))
 
-    def power_mw(self):
+    def if_phasor_at(self, end):
+        waves = self.waves
+        return phasor(waves["time"], waves["v(if_p)"] - waves["v(if_n)"], F_IF, end=end)
+
+    def core_ua(self):
+        """PTAT core current over the last window, in uA."""
+        if CORE_CURRENT not in self.waves:
+            raise KeyError(f"{self.path}: vector {CORE_CURRENT} missing")
         time = self.waves["time"]
-        start = time[-1] - WINDOW_PERIODS / F_IF
-        keep = time >= start
+        keep = time >= time[-1] - WINDOW_PERIODS / F_IF
+        return float(np.mean(self.waves[CORE_CURRENT][keep]) * 1e6)
+
+    def power_mw(self, end=None):
+        time = self.waves["time"]
+        end = time[-1] if end is None else end
+        keep = (time >= end - WINDOW_PERIODS / F_IF) & (time <= end)
         power = -self.waves["v(vcc)"][keep] * self.waves["i(vvcc)"][keep]
         return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]) * 1e3)
 
 
-def gains(folder, tag):
+def gains(folder, tag, end=None):
     """Wanted gain (complex IF amplitude over EMF), its dB figure and the image in dBc."""
     zero = Run(os.path.join(folder, f"chain_{tag}_p0.raw"))
     quarter = Run(os.path.join(folder, f"chain_{tag}_p90.raw"))
+    return gains_of(zero, quarter, tag, end)
+
+
+def gains_of(zero, quarter, tag, end=None):
+    """The same from two runs already read, over the window that ends at end."""
     if not math.isclose(zero.emf, quarter.emf, rel_tol=0.01):
         raise ValueError(f"{tag}: RF amplitude differs between the two phases")
-    wanted, image = separate(zero.if_phasor, quarter.if_phasor)
+    wanted, image = separate(zero.if_phasor_at(end), quarter.if_phasor_at(end))
     if abs(wanted) == 0:
         raise ValueError(f"{tag}: no IF at the wanted product")
     return {
@@ -96,7 +128,7 @@ def report(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["chain", "p1db", "supply"])
+    parser.add_argument("mode", choices=["chain", "p1db", "supply", "settle"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--root", default=os.getcwd())
     parser.add_argument("--ripple-mv", type=float, default=20.0)
@@ -114,11 +146,21 @@ def main(argv=None):
             report("cg_db", small["cg_db"])
             report("image_dbc", small["image_dbc"])
             report("power_mw", small["runs"][0].power_mw())
+            report("core_ua", small["runs"][0].core_ua())
         else:
             report("cg_low_db", small["cg_db"])
             report("cg_high_db", large["cg_db"])
             report("compression_db", small["cg_db"] - large["cg_db"])
         report("vce_max_v", hbt_vce(folder, runs, arguments.root))
+    elif arguments.mode == "settle":
+        settle = gains(folder, "settle")
+        zero, quarter = settle["runs"]
+        for end in SETTLE_ENDS:
+            label = f"{end * 1e9:g}ns".replace(".", "p")
+            report(f"cg_{label}_db", gains_of(zero, quarter, "settle", end)["cg_db"])
+            report(f"power_{label}_mw", zero.power_mw(end))
+        window = gains_of(zero, quarter, "settle", CHAIN_STOP)["cg_db"]
+        report("window_error_db", window - settle["cg_db"])
     else:
         nominal = gains(folder, "nom")
         lowered = gains(folder, "drop")

@@ -7,7 +7,7 @@ class RawFileError(ValueError):
     pass
 
 
-def read_raw(path):
+def read_raw(path, min_points=2):
     """Return {vector name: array} of the first plot of a real-valued raw file."""
     with open(path, "rb") as handle:
         data = handle.read()
@@ -44,7 +44,7 @@ def read_raw(path):
         raise RawFileError(f"{path}: header lacks variable or point count") from error
     if "complex" in fields.get("Flags", ""):
         raise RawFileError(f"{path}: complex data is not read here")
-    if len(names) != count or count < 2 or points < 2:
+    if len(names) != count or count < 2 or points < min_points:
         raise RawFileError(f"{path}: {len(names)} names for {count} variables, {points} points")
 
     # read the values

@@ -119,6 +119,38 @@ def test_separation_of_wanted_and_image(wanted, image):
     assert math.degrees(np.angle(first)) == pytest.approx(40, abs=0.5)
 
 
+def uneven_time(stop, modulation):
+    """Time points whose step swings between 0.1 and 0.5 ps at the modulation frequency, as the simulator's does."""
+    points = [0.0]
+    while points[-1] < stop:
+        now = points[-1]
+        points.append(now + 0.5e-12 * (0.6 + 0.4 * math.sin(2 * math.pi * modulation * now + 0.3)))
+    return np.array(points)
+
+
+@pytest.mark.parametrize("modulation", [48e9, 32e9, 16e9])
+def test_rf_plus_lo_line_reads_no_image(modulation):
+    # A 40 GHz line 10 dB under the IF, on a time step that the LO's harmonics modulate,
+    # read -80 dBc of image when the phasor interpolated the record with straight lines.
+    time = uneven_time(2.5e-9, modulation)
+    records = {}
+    for phase in (0, 90):
+        value = 0.3 + tone(time, 0.1, 8e9, phase + 20) + tone(time, 0.1 * 10 ** (-10 / 20), 40e9, phase + 70)
+        records[phase] = chain.phasor(time, value, 8e9)
+    wanted, image = chain.separate(records[0], records[90])
+    assert abs(wanted) == pytest.approx(0.1, rel=1e-6)
+    assert 20 * math.log10(abs(image) / abs(wanted)) < -100
+
+
+def test_phasor_window_ending_inside_the_record():
+    time = uneven_time(4e-9, 48e9)
+    value = np.where(time < 2e-9, tone(time, 0.1, 8e9, 0), tone(time, 0.2, 8e9, 0))
+    assert abs(chain.phasor(time, value, 8e9, end=2e-9)) == pytest.approx(0.1, rel=1e-3)
+    assert abs(chain.phasor(time, value, 8e9)) == pytest.approx(0.2, rel=1e-3)
+    with pytest.raises(ValueError):
+        chain.phasor(time, value, 8e9, end=5e-9)
+
+
 def test_transducer_gain_of_the_level_plan():
     # 100 mV peak into 100 ohm from 35.6 mV peak EMF behind 50 ohm is 12 dB
     assert chain.transducer_gain_db(0.1, 0.0356) == pytest.approx(12.0, abs=0.05)
@@ -157,6 +189,7 @@ def make_folder(folder, tags, if_amplitude, image_amplitude=0.0, core_v=0.055):
                 "v(vcc)": np.full_like(time, 1.5),
                 "i(vvcc)": np.full_like(time, -0.02),
                 "v(xdut.xbias.ptat)": np.full_like(time, core_v),
+                chain.CORE_CURRENT: np.full_like(time, 25e-6),
             })
 
 
@@ -168,6 +201,30 @@ def test_chain_mode_prints_gain_power_and_vce(tmp_path, capsys):
     assert float(figures["image_dbc"]) == pytest.approx(-40.0, abs=0.1)
     assert float(figures["power_mw"]) == pytest.approx(30.0, rel=1e-3)
     assert float(figures["vce_max_v"]) == pytest.approx(1.5, abs=1e-6)
+    assert float(figures["core_ua"]) == pytest.approx(25.0, rel=1e-6)
+
+
+def test_settle_mode_reads_the_chain_window_against_the_record_end(tmp_path, capsys):
+    # the IF sits 10% high until 9 ns, so the window ending at 8 ns reads 0.83 dB over the end
+    time = np.arange(0, 40e-9 + 0.25e-12, 0.5e-12)
+    (tmp_path / "run.sp").write_text("settle case\n.end\n")
+    for phase in (0, 90):
+        amplitude = np.where(time < 9e-9, 0.11, 0.1)
+        if_diff = tone(time, 1.0, 8e9, phase) * amplitude
+        write_raw(tmp_path / f"chain_settle_p{phase}.raw", {
+            "time": time,
+            "v(rf_src)": tone(time, 0.0356, 24e9, phase),
+            "v(if_p)": 0.6 + if_diff / 2,
+            "v(if_n)": 0.6 - if_diff / 2,
+            "v(vcc)": np.full_like(time, 1.5),
+            "i(vvcc)": np.full_like(time, -0.02),
+            "v(xdut.xbias.ptat)": np.full_like(time, 0.055),
+        })
+    assert chain.main(["settle", "--folder", str(tmp_path), "--root", ROOT]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["window_error_db"]) == pytest.approx(20 * math.log10(1.1), abs=0.01)
+    assert float(figures["cg_16ns_db"]) == pytest.approx(float(figures["cg_40ns_db"]), abs=1e-4)
+    assert float(figures["cg_2p5ns_db"]) - float(figures["cg_40ns_db"]) > 0.8
 
 
 def test_p1db_mode_sign(tmp_path, capsys):
