@@ -2,21 +2,70 @@
 
 CORNER ?= tt
 CONFIG := signoff/furlrx.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := chain chain_p1db chain_supply lna_sp lna_noise lna_kick cascade_noise startup
+DRAWN := mixer lo_buffer
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout
 
-.PHONY: check test signoff sim
+CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ff_wcs_hot
+CROSSING_BENCHES := lna_sp chain startup
+JOBS ?= 4
 
-check: test signoff
+.PHONY: check test draw layout pictures signoff sim crossings settle
+
+check: test draw signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# draw the mixer and LO buffer core
+draw: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
+
+$(LAYOUT)/npn13G2.gds: layout/kit_npn.py
+	@mkdir -p $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/kit_npn.py $@
+
+$(LAYOUT)/%.gds: layout/%.tcl $(LAYOUT)/npn13G2.gds
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+
+# pictures of the drawn cells for the documents
+pictures: $(foreach cell,$(DRAWN),doc/layout_$(cell).png)
+
+doc/layout_%.png: $(LAYOUT)/%.gds layout/snapshot.py
+	$(KLAYOUT_PYTHON) layout/snapshot.py $*
+
+# DRC, LVS and extraction of each drawn cell
+layout: draw
+	@for cell in $(DRAWN); do \
+		echo "== signoff run signoff/furlrx_$$cell.toml"; \
+		signoff run signoff/furlrx_$$cell.toml || exit 1; \
+	done
+
+signoff: draw
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 sim:
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# each block's shortest bench where the ranges cross, outside the sign-off
+crossings: draw
+	@mkdir -p build
+	signoff sim crossings/furlrx_crossings.toml $(CROSSING_BENCHES) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
+		--samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
+	$(PYTHON) tools/crossings_table.py build/crossings.log $(CROSSINGS) | tee build/crossings_table.rst
+
+# one long chain record per corner, against the chain window
+settle: draw
+	@mkdir -p build
+	signoff sim $(CONFIG) chain_settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) \
+		--out build/settle | tee build/settle.log

@@ -14,10 +14,14 @@ xmref ref ref gnd gnd sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.
 xmcascode setgate ib copy gnd sg13_hv_nmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; wide for a low Vgs, so xmcopy keeps 0.15 V or more
 xmcopy copy ref gnd gnd sg13_hv_nmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 3/4 of xmref, 62 uA at tt with the low Vds under the cascode
 xrset feed setgate gnd rsil w=0.5u l=264u ; 3.6 kohm, 0.23 V of overdrive at tt
-xmfeed feed feed vcc vcc sg13_hv_pmos w=1920u l=8u ng=96 as=370.8p ad=364.8p ps=1997u pd=1956u ; matches xmstack
+xmfeed feed feed vcc vcc sg13_hv_pmos w=480u l=2u ng=24 as=97.2p ad=91.2p ps=529.7u pd=489.1u ; matches xmstack
 
 * sink reference
-xmsinkfeed sink_base setgate vcc vcc sg13_hv_pmos w=310u l=2u ng=16 as=64.71p ad=58.9p ps=355.4u pd=316.1u ; 250 uA at tt, a tenth of a follower
+* The sink gate follows setgate through a 100 ns low-pass held to vcc, so on a fast supply
+* ramp the sinks start after xmstack has lifted the follower bases.
+xrdelay setgate sinkgate gnd rsil w=0.5u l=1150u ; 16 kohm, carries no current at rest
+xcdelay vcc sinkgate cap_cmim w=58u l=58u ; 5 pF, with the 1.2 pF gate a 100 ns time constant
+xmsinkfeed sink_base sinkgate vcc vcc sg13_hv_pmos w=310u l=2u ng=16 as=64.71p ad=58.9p ps=355.4u pd=316.1u ; 250 uA at tt, a tenth of a follower
 xqsinkref sink_base sink_base gnd gnd npn13G2 Nx=1 ; one unit at the density of the sinks
 xcsink sink_base gnd cap_cmim w=18u l=18u ; 0.5 pF, holds the sink bases against the output common mode
 
@@ -28,10 +32,15 @@ xqsinkp out_p sink_base gnd gnd npn13G2 Nx=10 ; ten units, about 35 fF on the ou
 xqsinkn out_n sink_base gnd gnd npn13G2 Nx=10 ; as xqsinkp
 
 * base bias stack
-xmstack vbias feed vcc vcc sg13_hv_pmos w=1920u l=8u ng=96 as=370.8p ad=364.8p ps=1997u pd=1956u ; weak inversion and long, so vbias moves under 2 mV on a 50 mV step
-xmpassrep repbase gnd vbias vbias sg13_hv_pmos w=0.5u l=7u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the base-current drop of xmpassp within 6 mV at ss_hot, where that drop is largest
+xmstack vbias feed vcc vcc sg13_hv_pmos w=480u l=2u ng=24 as=97.2p ad=91.2p ps=529.7u pd=489.1u ; weak inversion, with a gate small enough that feed falls within 50 ns of a 100 ns ramp
+* The replica is a Vbe multiplier on a PTAT foot: 0.3 Vbe plus 0.11 to 0.15 V of I R holds the sink
+* Vce at 0.32 to 0.35 V from -40 to 105 C, where a plain I R drop gave 0.23 V cold and 0.43 V hot.
+xrreptop vbias reptap gnd rsil w=0.5u l=1726u ; 24 kohm, 0.3 of xrrepbottom
+xrrepbottom reptap drop gnd rsil w=0.5u l=5800u ; 80 kohm, 10 uA through the divider
+xmpassrep repbase gnd reptap reptap sg13_hv_pmos w=0.5u l=7u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; repeats the base-current drop of xmpassp
 xqrep vbias repbase drop gnd npn13G2 Nx=1 ; replica of the follower Vbe
-xrdrop drop gnd gnd rsil w=0.5u l=525u ; 7.2 kohm, sets the sink Vce to 0.34 V at tt and 0.30 V at ss_hot
+xcrep vbias repbase cap_cmim w=8u l=8u ; 100 fF, turns xqrep on as soon as a fast ramp lifts vbias, because xmpassrep alone charges its base too slowly
+xrdrop drop gnd gnd rsil w=0.5u l=211u ; 2.9 kohm, the PTAT part of the sink Vce
 xcbias vcc vbias cap_cmim w=30u l=30u ; 1.35 pF, to vcc so the bases rise with a fast supply ramp
 
 * base feeds

@@ -56,7 +56,8 @@ xreturn emitturn gnd gnd rsil w=1u l=8.3u ; 67 ohm, as the reference
 xcgate feedgate gnd cap_cmim w=45u l=45u ; 3 pF, against about 3 pF of PMOS gate to vcc
 xmpdiode feedgate feedgate vcc vcc sg13_hv_pmos w=600u l=1u ng=10 as=132p ad=114p ps=726.6u pd=605.7u ; wide for weak inversion, in saturation from about 0.1 V of Vsd
 xmpfeed bias2 feedgate vcc vcc sg13_hv_pmos w=600u l=1u ng=10 as=132p ad=114p ps=726.6u pd=605.7u ; as xmpdiode, 94 uA at tt with 0.1 V of Vsd at the low supply
-xqstack bias2 tap gnd gnd npn13G2 Nx=1 ; Vbe multiplier, 68 uA at tt
+xqtop bias2 bias2 stackmid gnd npn13G2 Nx=1 ; diode over the multiplier, so no single HBT carries bias2 to ground
+xqstack stackmid tap gnd gnd npn13G2 Nx=1 ; Vbe multiplier, 68 uA at tt
 xrupper bias2 tap gnd rsil w=0.5u l=2014u ; 28 kohm, with xrlower sets the multiplier at 1.54
 xrlower tap gnd gnd rsil w=0.5u l=3714u ; 52 kohm, 15 uA of divider current keeps bias2's time constant long against a 100 ns ramp
 xqsink tap basesink emitsink gnd npn13G2 Nx=1 ; pulls a PTAT 5.2 uA through xrupper for the 0.15 V PTAT part

@@ -5,8 +5,15 @@
 * input coupling
 xcin_p lo_p_in base_p cap_cmim w=15u l=15u ; 340 fF against about 25 fF of base
 xcin_n lo_n_in base_n cap_cmim w=15u l=15u ; as xcin_p
-xrbase_p base_p vbias gnd rsil w=0.5u l=144.4u ; 2.0 kohm, light load on the LO balun
-xrbase_n base_n vbias gnd rsil w=0.5u l=144.4u ; as xrbase_p
+* Long rsil resistors are drawn as straight segments in series, because a snaked rsil does not
+* extract. Each joint adds 18 ohm of end resistance (1.34 um of body), and the segments are
+* shortened by that much to keep every resistor at its single-device value.
+xrbase_p_1 base_p base_p_1 gnd rsil w=0.5u l=47.24u ; three segments of 47.24 um, 2.0 kohm, light load on the LO balun
+xrbase_p_2 base_p_1 base_p_2 gnd rsil w=0.5u l=47.24u ; as xrbase_p_1
+xrbase_p_3 base_p_2 vbias gnd rsil w=0.5u l=47.24u ; as xrbase_p_1
+xrbase_n_1 base_n base_n_1 gnd rsil w=0.5u l=47.24u ; as xrbase_p_1
+xrbase_n_2 base_n_1 base_n_2 gnd rsil w=0.5u l=47.24u ; as xrbase_p_1
+xrbase_n_3 base_n_2 vbias gnd rsil w=0.5u l=47.24u ; as xrbase_p_1
 
 * switching pair
 * Every HBT is the kit's fixed npn13G2 cell (emitter 0.07 x 0.9 um), repeated for larger devices.
@@ -33,9 +40,29 @@ xmpbias vbias gate_p vcc vcc sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244
 * A Vbe multiplier on a PTAT foot: 0.31 Vbe plus 0.14 V of I R holds the tail Vds at 0.23 to
 * 0.26 V with the LO off from -40 to 105 C, where a diode over a plain resistor gave a PTAT drop.
 xqbias vbias lo_mb lo_me gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell near 50 uA
-xrbias_top vbias lo_mb gnd rsil w=0.5u l=359u ; 4.87 kohm, 0.31 of xrbias_bottom
-xrbias_bottom lo_mb lo_me gnd rsil w=0.5u l=1143u ; 15.5 kohm, 50 uA through the divider
-xrbias_ptat lo_me gnd gnd rsil w=0.5u l=100u ; 1.36 kohm at 100 uA, the PTAT part that cancels the Vbe slope
+xrbias_top_1 vbias lo_top_1 gnd rsil w=0.5u l=70.73u ; five segments of 70.73 um, 4.87 kohm, 0.31 of the bottom chain
+xrbias_top_2 lo_top_1 lo_top_2 gnd rsil w=0.5u l=70.73u ; as xrbias_top_1
+xrbias_top_3 lo_top_2 lo_top_3 gnd rsil w=0.5u l=70.73u ; as xrbias_top_1
+xrbias_top_4 lo_top_3 lo_top_4 gnd rsil w=0.5u l=70.73u ; as xrbias_top_1
+xrbias_top_5 lo_top_4 lo_mb gnd rsil w=0.5u l=70.73u ; as xrbias_top_1
+xrbias_bottom_1 lo_mb lo_bottom_1 gnd rsil w=0.5u l=70.18u ; sixteen segments of 70.18 um, 15.5 kohm, 50 uA through the divider
+xrbias_bottom_2 lo_bottom_1 lo_bottom_2 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_3 lo_bottom_2 lo_bottom_3 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_4 lo_bottom_3 lo_bottom_4 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_5 lo_bottom_4 lo_bottom_5 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_6 lo_bottom_5 lo_bottom_6 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_7 lo_bottom_6 lo_bottom_7 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_8 lo_bottom_7 lo_bottom_8 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_9 lo_bottom_8 lo_bottom_9 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_10 lo_bottom_9 lo_bottom_10 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_11 lo_bottom_10 lo_bottom_11 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_12 lo_bottom_11 lo_bottom_12 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_13 lo_bottom_12 lo_bottom_13 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_14 lo_bottom_13 lo_bottom_14 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_15 lo_bottom_14 lo_bottom_15 gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_bottom_16 lo_bottom_15 lo_me gnd rsil w=0.5u l=70.18u ; as xrbias_bottom_1
+xrbias_ptat_1 lo_me lo_ptat_1 gnd rsil w=0.5u l=49.33u ; two segments of 49.33 um, 1.36 kohm at 100 uA, the PTAT part that cancels the Vbe slope
+xrbias_ptat_2 lo_ptat_1 gnd gnd rsil w=0.5u l=49.33u ; as xrbias_ptat_1
 xcbias vcc vbias cap_cmim w=26u l=26u ; 1 pF to vcc, holds the base bias against rectification and lifts it with a fast supply ramp
 
 .ends lo_buffer

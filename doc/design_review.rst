@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of furlrx was reviewed before design work started, by reading it against the specification and working concrete cases through it by hand on the kit's model cards. No circuit was simulated for the review, so its figures are estimates. Each finding below was fixed in the plan, and no limit of the specification was eased. The last column names the test or run that covers it. A second set of cases, C1 and C2, came from a later reading of the plan and is entered the same way.
+The plan of furlrx was reviewed before design work started, by reading it against the specification and working concrete cases through it by calculation from the kit's model cards. No circuit was simulated for those cases, so their figures are estimates. Each finding below was fixed in the plan, and no limit of the specification was eased. The last column names the test or run that covers it. A second set of cases, C1 and C2, came from a later reading of the plan and is entered the same way.
 
 .. list-table::
    :header-rows: 1

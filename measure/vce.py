@@ -12,10 +12,18 @@ from measure.netlist import leaf_terminals
 from measure.rawfile import read_raw
 
 
+def required_nodes(terminals):
+    """Collector and emitter nodes that a record must hold, ground left out."""
+    return sorted({node for _, nodes in terminals for node in (nodes[0], nodes[2]) if node != "0"})
+
+
 def vce_max(waves, terminals):
     """Largest collector-emitter voltage of any HBT over one record."""
     if not terminals:
         raise ValueError("no HBT found in the netlist")
+    missing = [node for node in required_nodes(terminals) if f"v({node})" not in waves]
+    if missing:
+        raise KeyError(f"{len(missing)} HBT terminal nodes were not saved: {' '.join(missing)}")
     worst = -math.inf
     for name, nodes in terminals:
         collector, emitter = (node_voltage(waves, node, name) for node in (nodes[0], nodes[2]))
