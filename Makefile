@@ -40,6 +40,7 @@ doc/layout_%.png: $(LAYOUT)/%.gds layout/snapshot.py
 
 # DRC, LVS and extraction of each drawn cell
 layout: draw
+	$(PYTHON) layout/centroid.py $(LAYOUT)/mixer.gds
 	@for cell in $(DRAWN); do \
 		echo "== signoff run signoff/furlrx_$$cell.toml"; \
 		signoff run signoff/furlrx_$$cell.toml || exit 1; \

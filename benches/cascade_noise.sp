@@ -57,7 +57,7 @@ foreach phase 0 90
   alterparam rf_phase=$phase
   reset
   save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat) v(xdut.xmix.base_p) v(xdut.xmix.base_n) v(celsius)
-  tran 0.5p 8n 0 0.5p
+  tran 0.5p 10n 0 0.5p
   write chain_cascade_p{$phase}.raw
 end
 

@@ -15,7 +15,7 @@ foreach step 0 0.05
   foreach phase 0 90
     alterparam rf_phase=$phase
     reset
-    tran 0.5p 8n 0 0.5p
+    tran 0.5p 10n 0 0.5p
     write chain_{$tag}_p{$phase}.raw
   end
 end

@@ -40,8 +40,8 @@ xpeak_n peak_n vcc coil l=150p f=16e9
 xifbuf mix_if_p mix_if_n if_p if_n vcc gnd ib_if if_buffer
 
 * estimated wire loads
-xwire_lo_p lo_p gnd cparasitic c=8f
-xwire_lo_n lo_n gnd cparasitic c=8f
+* The LO nets run from the drawn LO buffer straight into the drawn mixer, so their
+* extractions hold them. The other nets leave the drawn core.
 xwire_if_p mix_if_p gnd cparasitic c=8f
 xwire_if_n mix_if_n gnd cparasitic c=8f
 xwire_out_p if_p gnd cparasitic c=15f

@@ -34,11 +34,31 @@ xmtail tail ib gnd gnd sg13_hv_nmos w=1600u l=1u ng=80 as=310p ad=304p ps=1671u 
 * The gm bases hang a fraction of a Vbe under vcc, so Q3/Q4 keep the same Vcb when the supply moves.
 * With ground-referenced bases their Vcb followed vcc, and the change in their Cbc and transit
 * time turned G1 by -0.22 degrees on a 50 mV step.
+* Long rsil resistors here and below are drawn as straight segments in series. Each joint
+* adds two end resistances (18 ohm at w = 0.5 um), so the segments are about 1.3 um shorter
+* per joint than an even split, and each chain keeps the resistance of one full-length device.
 xqvb vcc vcc vb_diode gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell near 50 uA
-xrvb_top vcc vb_gm gnd rsil w=0.5u l=129.7u ; 1.76 kohm, 0.22 of the divider, so Q3/Q4 see about 0.17 V of Vcb
-xrvb_mid vb_gm vb_cas gnd rsil w=0.5u l=137u ; 1.86 kohm, sets vb_cas so xmturn sits at the Vds of xmref
-xrvb_bottom vb_cas vb_diode gnd rsil w=0.5u l=323u ; 4.38 kohm, divider of 8 kohm draws 96 uA
-xrvb_load vb_diode gnd gnd rsil w=0.5u l=361u ; 4.9 kohm, 150 uA for the diode and the divider
+xrvb_top_1 vcc vb_top_1 gnd rsil w=0.5u l=42.34u ; 1.76 kohm, 0.22 of the divider, so Q3/Q4 see about 0.17 V of Vcb, drawn as 3 straight segments of 42.34 um
+xrvb_top_2 vb_top_1 vb_top_2 gnd rsil w=0.5u l=42.34u ; as xrvb_top_1
+xrvb_top_3 vb_top_2 vb_gm gnd rsil w=0.5u l=42.34u ; as xrvb_top_1
+xrvb_mid_1 vb_gm vb_mid_1 gnd rsil w=0.5u l=44.775u ; 1.86 kohm, sets vb_cas so xmturn sits at the Vds of xmref, drawn as 3 straight segments of 44.775 um
+xrvb_mid_2 vb_mid_1 vb_mid_2 gnd rsil w=0.5u l=44.775u ; as xrvb_mid_1
+xrvb_mid_3 vb_mid_2 vb_cas gnd rsil w=0.5u l=44.775u ; as xrvb_mid_1
+xrvb_bottom_1 vb_cas vb_bottom_1 gnd rsil w=0.5u l=45u ; 4.38 kohm, divider of 8 kohm draws 96 uA, drawn as 7 straight segments of 45 um
+xrvb_bottom_2 vb_bottom_1 vb_bottom_2 gnd rsil w=0.5u l=45u ; as xrvb_bottom_1
+xrvb_bottom_3 vb_bottom_2 vb_bottom_3 gnd rsil w=0.5u l=45u ; as xrvb_bottom_1
+xrvb_bottom_4 vb_bottom_3 vb_bottom_4 gnd rsil w=0.5u l=45u ; as xrvb_bottom_1
+xrvb_bottom_5 vb_bottom_4 vb_bottom_5 gnd rsil w=0.5u l=45u ; as xrvb_bottom_1
+xrvb_bottom_6 vb_bottom_5 vb_bottom_6 gnd rsil w=0.5u l=45u ; as xrvb_bottom_1
+xrvb_bottom_7 vb_bottom_6 vb_diode gnd rsil w=0.5u l=45u ; as xrvb_bottom_1
+xrvb_load_1 vb_diode vb_load_1 gnd rsil w=0.5u l=43.955u ; 4.9 kohm, 150 uA for the diode and the divider, drawn as 8 straight segments of 43.955 um
+xrvb_load_2 vb_load_1 vb_load_2 gnd rsil w=0.5u l=43.955u ; as xrvb_load_1
+xrvb_load_3 vb_load_2 vb_load_3 gnd rsil w=0.5u l=43.955u ; as xrvb_load_1
+xrvb_load_4 vb_load_3 vb_load_4 gnd rsil w=0.5u l=43.955u ; as xrvb_load_1
+xrvb_load_5 vb_load_4 vb_load_5 gnd rsil w=0.5u l=43.955u ; as xrvb_load_1
+xrvb_load_6 vb_load_5 vb_load_6 gnd rsil w=0.5u l=43.955u ; as xrvb_load_1
+xrvb_load_7 vb_load_6 vb_load_7 gnd rsil w=0.5u l=43.955u ; as xrvb_load_1
+xrvb_load_8 vb_load_7 gnd gnd rsil w=0.5u l=43.955u ; as xrvb_load_1
 xcvb vb_gm gnd cap_cmim w=30u l=30u ; 1.35 pF, grounds the centre tap at 24 GHz
 
 * fold coupling
@@ -57,22 +77,60 @@ xq8_1 if_n base_p quad_n gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq5_1
 xq8_2 if_n base_p quad_n gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq5_1
 
 * IF loads
-xrl_p vcc if_p gnd rsil w=1.5u l=63.42u ; 300 ohm, narrow to keep its own capacitance off the 8 GHz pole
-xrl_n vcc if_n gnd rsil w=1.5u l=63.42u ; as xrl_p
+xrl_p_1 vcc l_p_1 gnd rsil w=1.5u l=31.06u ; 300 ohm, narrow to keep its own capacitance off the 8 GHz pole, drawn as 2 straight segments of 31.06 um
+xrl_p_2 l_p_1 if_p gnd rsil w=1.5u l=31.06u ; as xrl_p_1
+xrl_n_1 vcc l_n_1 gnd rsil w=1.5u l=31.06u ; as xrl_p, drawn as 2 straight segments of 31.06 um
+xrl_n_2 l_n_1 if_n gnd rsil w=1.5u l=31.06u ; as xrl_n_1
 
 * LO coupling
 xclo_p lo_p base_p cap_cmim w=13u l=13u ; 250 fF against about 30 fF of quad bases
 xclo_n lo_n base_n cap_cmim w=13u l=13u ; as xclo_p
-xrbase_p base_p vquad gnd rsil w=0.5u l=144.4u ; 2.0 kohm, light load on the LO buffer at 16 GHz
-xrbase_n base_n vquad gnd rsil w=0.5u l=144.4u ; as xrbase_p
+xrbase_p_1 base_p base_p_1 gnd rsil w=0.5u l=35.095u ; 2.0 kohm, light load on the LO buffer at 16 GHz, drawn as 4 straight segments of 35.095 um
+xrbase_p_2 base_p_1 base_p_2 gnd rsil w=0.5u l=35.095u ; as xrbase_p_1
+xrbase_p_3 base_p_2 base_p_3 gnd rsil w=0.5u l=35.095u ; as xrbase_p_1
+xrbase_p_4 base_p_3 vquad gnd rsil w=0.5u l=35.095u ; as xrbase_p_1
+xrbase_n_1 base_n base_n_1 gnd rsil w=0.5u l=35.095u ; as xrbase_p, drawn as 4 straight segments of 35.095 um
+xrbase_n_2 base_n_1 base_n_2 gnd rsil w=0.5u l=35.095u ; as xrbase_n_1
+xrbase_n_3 base_n_2 base_n_3 gnd rsil w=0.5u l=35.095u ; as xrbase_n_1
+xrbase_n_4 base_n_3 vquad gnd rsil w=0.5u l=35.095u ; as xrbase_n_1
 
 * quad base reference
 * A Vbe multiplier on a PTAT foot: 0.24 Vbe plus 90 mV of I R holds the sink Vds at 0.22 V
 * with the LO off from -40 to 105 C, where a diode over a plain resistor gave a PTAT drop.
 xqquad_ref vquad quad_mb quad_me gnd npn13G2 Nx=1 le=0.9u we=0.07u ; one unit cell near 50 uA
-xrquad_ref_top vquad quad_mb gnd rsil w=0.5u l=273u ; 3.7 kohm, 0.24 of xrquad_ref_bottom
-xrquad_ref_bottom quad_mb quad_me gnd rsil w=0.5u l=1143u ; 15.5 kohm, 50 uA through the divider
-xrquad_ref_ptat quad_me gnd gnd rsil w=0.5u l=66.5u ; 0.9 kohm at 100 uA, the PTAT part that cancels the Vbe slope
+xrquad_ref_top_1 vquad quad_ref_top_1 gnd rsil w=0.5u l=44.385u ; 3.7 kohm, 0.24 of xrquad_ref_bottom, drawn as 6 straight segments of 44.385 um
+xrquad_ref_top_2 quad_ref_top_1 quad_ref_top_2 gnd rsil w=0.5u l=44.385u ; as xrquad_ref_top_1
+xrquad_ref_top_3 quad_ref_top_2 quad_ref_top_3 gnd rsil w=0.5u l=44.385u ; as xrquad_ref_top_1
+xrquad_ref_top_4 quad_ref_top_3 quad_ref_top_4 gnd rsil w=0.5u l=44.385u ; as xrquad_ref_top_1
+xrquad_ref_top_5 quad_ref_top_4 quad_ref_top_5 gnd rsil w=0.5u l=44.385u ; as xrquad_ref_top_1
+xrquad_ref_top_6 quad_ref_top_5 quad_mb gnd rsil w=0.5u l=44.385u ; as xrquad_ref_top_1
+xrquad_ref_bottom_1 quad_mb quad_ref_bottom_1 gnd rsil w=0.5u l=44.435u ; 15.5 kohm, 50 uA through the divider, drawn as 25 straight segments of 44.435 um
+xrquad_ref_bottom_2 quad_ref_bottom_1 quad_ref_bottom_2 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_3 quad_ref_bottom_2 quad_ref_bottom_3 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_4 quad_ref_bottom_3 quad_ref_bottom_4 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_5 quad_ref_bottom_4 quad_ref_bottom_5 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_6 quad_ref_bottom_5 quad_ref_bottom_6 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_7 quad_ref_bottom_6 quad_ref_bottom_7 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_8 quad_ref_bottom_7 quad_ref_bottom_8 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_9 quad_ref_bottom_8 quad_ref_bottom_9 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_10 quad_ref_bottom_9 quad_ref_bottom_10 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_11 quad_ref_bottom_10 quad_ref_bottom_11 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_12 quad_ref_bottom_11 quad_ref_bottom_12 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_13 quad_ref_bottom_12 quad_ref_bottom_13 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_14 quad_ref_bottom_13 quad_ref_bottom_14 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_15 quad_ref_bottom_14 quad_ref_bottom_15 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_16 quad_ref_bottom_15 quad_ref_bottom_16 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_17 quad_ref_bottom_16 quad_ref_bottom_17 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_18 quad_ref_bottom_17 quad_ref_bottom_18 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_19 quad_ref_bottom_18 quad_ref_bottom_19 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_20 quad_ref_bottom_19 quad_ref_bottom_20 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_21 quad_ref_bottom_20 quad_ref_bottom_21 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_22 quad_ref_bottom_21 quad_ref_bottom_22 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_23 quad_ref_bottom_22 quad_ref_bottom_23 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_24 quad_ref_bottom_23 quad_ref_bottom_24 gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_bottom_25 quad_ref_bottom_24 quad_me gnd rsil w=0.5u l=44.435u ; as xrquad_ref_bottom_1
+xrquad_ref_ptat_1 quad_me quad_ref_ptat_1 gnd rsil w=0.5u l=32.58u ; 0.9 kohm at 100 uA, the PTAT part that cancels the Vbe slope, drawn as 2 straight segments of 32.58 um
+xrquad_ref_ptat_2 quad_ref_ptat_1 gnd gnd rsil w=0.5u l=32.58u ; as xrquad_ref_ptat_1
 xcvquad vquad gnd cap_cmim w=26u l=26u ; 1 pF, holds the quad base bias against LO rectification
 
 * quad sinks
@@ -92,9 +150,16 @@ xcgate ib gnd cap_cmim w=20u l=20u ; 0.6 pF filter on the mirror gate
 * a 1% change in the quad sink current turns G1 by 0.1 degree.
 xmturn turn ib gnd gnd sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; matches xmref, 100 uA
 xmturn_cas gate_p vb_cas turn gnd sg13_hv_nmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u ; wide, so it stays saturated at ss_cold
-xmpref pref_drain gate_p vcc vcc sg13_hv_pmos w=400u l=4u ng=10 as=88p ad=76p ps=484.4u pd=403.8u ; wide for 1.0 V Vsg at ss_cold
+xmpref pref_drain gate_p vcc vcc sg13_hv_pmos w=400u l=4u ng=20 as=82p ad=76p ps=448.2u pd=407.6u ; wide for 1.0 V Vsg at ss_cold, in 20 um fingers so no point lies over 20 um from its well tie
 xmpref_cas gate_p gnd pref_drain vcc sg13_hv_pmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u ; gate at ground holds xmpref's drain near 1 V, like the outputs' drains
-xmpquad vquad gate_p vcc vcc sg13_hv_pmos w=400u l=4u ng=10 as=88p ad=76p ps=484.4u pd=403.8u ; as xmpref, 100 uA
+xmpquad vquad gate_p vcc vcc sg13_hv_pmos w=400u l=4u ng=20 as=82p ad=76p ps=448.2u pd=407.6u ; as xmpref, 100 uA
 xmpsink gate_sink gate_p vcc vcc sg13_hv_pmos w=200u l=4u ng=10 as=44p ad=38p ps=244.4u pd=203.8u ; half of xmpref, 50 uA
+
+* sink hold until the quad bases are up
+* The sinks pull the quad emitters to ground when they start before the quad bases, and the
+* quad then carries the whole supply. xmhold shorts the sink gate until vquad turns xmhold_sense on.
+xmhold_load hold gnd vcc vcc sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate at ground, about 10 uA of pull-up
+xmhold_sense hold vquad gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; turns on as vquad passes its threshold, far below its 1.1 V
+xmhold gate_sink hold gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sinks all of xmpsink's 50 uA with the sink gate near ground
 
 .ends mixer

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the design failures met while furlrx was built, each with its cause and fix, and the tables the design review asked for. Figures name the run that made them. All of them come from the schematic (no block is drawn yet) unless a line says otherwise.
+These notes keep the design failures met while furlrx was built, each with its cause and fix, and the tables the design review asked for. Figures name the run that made them. The tables of the first circuit come from the schematic. The LO buffer and mixer are now drawn, and a figure from their extraction says so.
 
 Gain per corner
 ---------------
@@ -152,6 +152,97 @@ The least drain-source voltage of each hv MOS current source over the lowered-su
 
 The LNA's Q2 base feed is in triode at ss_cold and 1.38 V, as described above. Every other source keeps at least 0.14 V.
 
+Start-up
+--------
+
+Every ramp (100 ns, 10 us and 1 ms) now runs on 3 us past its end, which is about five times as long as the slowest block takes to settle after a 100 ns ramp (about 600 ns). The deck saves only the supply, the core current and the HBT terminal nodes. The largest Vce over the three ramps, from ``signoff sim signoff/furlrx.toml startup --schematic --samples 0`` at each corner and with ``--at vdd=1.58``, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest Vce (V)
+     - Device
+     - Core current at the ramp end over settled
+   * - tt
+     - 1.323
+     - LO pair
+     - 2.24
+   * - ss_cold
+     - 1.402
+     - LO pair
+     - 3.87
+   * - ss_hot
+     - 1.311
+     - LNA reference xqref
+     - 5.37
+   * - ff_cold
+     - 1.436
+     - LO pair
+     - 1.28
+   * - ff_hot
+     - 1.341
+     - IF follower
+     - 1.68
+   * - tt at 1.58 V
+     - 1.332
+     - LO pair
+     - 2.30
+   * - ss_cold at 1.58 V
+     - 1.419
+     - LO pair
+     - 4.01
+   * - ss_hot at 1.58 V
+     - 1.426
+     - LNA reference xqref
+     - 7.48
+
+The core current 1 us after each ramp lies within 1e-4 % of its value 3 us after it at every corner, against the 10 % bound of the row bias_core_settling. The mixer's quad figures are in the mixer's own section below.
+
+The core still runs up to 7.5 times its settled current at the end of a 100 ns ramp (ss_hot at 1.58 V). Three attempts to bound it are recorded under Bias below. Each pushed the LO pair over 1.5 V, because the LO buffer's base feed comes up ahead of its tail only while the core is overdriven. The LO tail must first be held until its bases are up, as the IF sinks now are, so this stays open.
+
+IF follower sinks at -40 C
+--------------------------
+
+The sink Vce of the IF followers in the chain at -40 dBm, over the last nanosecond of the record, schematic. The least value dips with the LO ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (V)
+     - Least (V)
+   * - tt
+     - 0.345
+     - 0.298
+   * - ss_cold
+     - 0.337
+     - 0.304
+   * - ss_hot
+     - 0.345
+     - 0.299
+   * - ff_cold
+     - 0.324
+     - 0.273
+   * - ff_hot
+     - 0.350
+     - 0.286
+
+Operating points of the small-signal benches
+--------------------------------------------
+
+At -40 C on the slow corner ngspice's DC solution fails, and the operating point comes from its pseudo-transient fallback. A nodeset on the bias core made the DC solution fail sooner, because the trouble lies in the cold HBTs' thermal nodes and not in the core's state. Each small-signal bench (``lna_sp``, ``lna_noise``, ``cascade_noise``) therefore writes its operating point, runs the same circuit through a 100 ns supply ramp from 0 V and 2.5 us beyond, and ``measure.opcheck`` prints the largest difference of any node voltage between the two (``op_drift_mv``). The project's rows hold it to 0.5 mV, which is 2 % of an HBT's current if it falls across one junction. It read 0.04 to 0.12 mV at tt and ss_cold (runs under ``work/me/op_tt`` and ``op_ss_cold`` of the schematic).
+
+Reading the IF phasor
+---------------------
+
+The chain's phasor first interpolated each record with straight lines onto 64 points an IF period. The uneven time step of the simulator, which follows the LO's harmonics, modulated the interpolation error of the 40 GHz RF + LO line onto 8 GHz, so a pure 40 GHz tone 10 dB under the IF read -80 dBc of image. The phasor now fits a cubic spline through the simulator's points and integrates it over whole periods. The test case of that tone on a step modulated at 16, 32 and 48 GHz reads under -150 dBc, and the chain's image at tt reads -106 dBc (``chain`` at tt, schematic) where it read -77.6 dBc before.
+
+The chain window
+----------------
+
+The chain's window is read over the last eight IF periods of its record. The LO's start knocks the IF follower bases down, and they recover with a time constant of about 2.5 ns, so the record was made longer rather than the recovery faster. ``make settle`` runs one 40 ns record per corner (``chain_settle``) and reads the gain over windows that end at 2.5, 6, 8, 16 and 40 ns. At tt (schematic) they read 12.944, 12.907, 12.899, 12.892 and 12.892 dB. The 16 ns and 40 ns windows agree within 0.001 dB, and the former 2.5 ns window read 0.052 dB high, against 0.02 dB allowed. The chain benches now stop at 8 ns, 0.007 dB from settled at tt, and power reads 25.65 mW there against 25.98 mW at 2.5 ns.
+
 Run time
 --------
 
@@ -167,6 +258,8 @@ Bias
 * The first start-up branch, with a weak pull-up, stopped the 1 ms ramp with "timestep too small" (a NaN on an HBT thermal node). It runs with default options since the start-up fix.
 * A pull-up gate on vcc or a sense gate on the mirror node did not make a clean planted fault, because the kick capacitor still starts the core or the core runs 6 to 10 times too high and fails only at ss_cold. The planted fault puts the pull-down's drain on the diode node, which leaves the core off at every corner.
 
+* The core runs 2.2 (tt) to 7.5 times (ss_hot at 1.58 V) its settled current at the end of a 100 ns ramp. Widening the start-up sense device from 20 um to 160, 60 and 40 um cut that to 1.3 to 3.4 times, but the LO pair then reached 1.530, 1.548 and 1.508 V at ss_cold with 1.58 V, since the LO buffer's bases come up ahead of its tail only while the core is overdriven. The sense device is back at 20 um and the overdrive is open.
+
 IF buffer
 ~~~~~~~~~
 
@@ -180,6 +273,10 @@ IF buffer
 * An NMOS set device feeding a PMOS diode and a mirror of four needed 1.3 V of Vsg, left the NMOS in triode at 0.2 V and moved the gain 0.084 dB on a 50 mV step. A PMOS set device driven from the stack diode replaced it.
 * A 400 um set PMOS ran the followers at 3.0 mA (9.6 mW), and the sinks fell to 0.165 V of Vce at ss_hot because the replica repeated only half of the base-current drop. The set PMOS is 310 um, the replica pass device 7 um long, and the drop resistor 7.2 kohm.
 * A 50 mV step still turns the buffer's G1 by -0.055 degrees at ss_hot, against a share of 0.05. The followers' base-collector depletion capacitance moves with vcc (75 aF a side per 50 mV at the 423 ohm IF node). A dummy junction to cancel it added 16 fF to the input, and a higher base made it worse, so this is left open.
+
+* On a 100 ns ramp the IF followers carried the whole supply (1.574 V at ff_cold, 1.573 V at tt with 1.58 V), because the sinks turned on before the follower bases rose. Shrinking the 1920/8 um feed and stack PMOS devices to 480/2 um (16 times less gate) fixed tt at 1.58 V and ff_cold, but at ss_hot with 1.58 V the overdriven core put about 0.8 V across the set resistor, so the sinks still led and the followers reached 1.556 to 1.573 V. A 100 ns low-pass (16 kohm and 5 pF to vcc) between the set node and the sink feed's gate now makes the sinks rise about 200 ns after the bases, and the followers reach at most 1.396 V.
+* The sink Vce was a PTAT drop (0.23 V cold, 0.43 V hot). A replica of 0.3 Vbe on a 3.6 kohm foot gave 0.357 V cold and 0.359 V hot but raised the base bias by 75 mV at ss_hot. A 2.9 kohm foot gives 0.32 to 0.35 V at every corner.
+* After that change the replica device reached 1.470 V at ss_cold with 1.58 V, because its pass device charged its base slowly. A 100 fF capacitor from the base bias to the replica base brings it to 1.146 V.
 
 Mixer and LO buffer
 ~~~~~~~~~~~~~~~~~~~
@@ -220,6 +317,8 @@ LNA
 * PMOS junction areas were first written in the wrong unit (a million times too large). AC results hardly moved, but at ff_cold the chain transient stopped at its first step and at tt the chain read 1.2 dB low. The areas follow the kit's finger formula.
 * The LNA's supply step read 0.037 dB and -0.16 degrees at ff_cold at the default tolerance, which was operating-point error (0.3% of Q1's current), not the step. ``lna_sp`` solves both points at reltol 1e-4.
 * On a 100 ns ramp Q2 reached 1.57 V at ff_cold because its base reference lagged vcc by 0.75 V, and the feed PMOS's gate rode up with vcc. Q2's base reference has to rise at once, or Q2's emitter stays low. Its AC ground returns to vcc, and a gate capacitor holds the feed PMOS on while the supply ramps.
+
+* The LNA's Q2 base reference was carried to ground by one HBT, which held 1.41 V at rest and reached 1.518 V at tt and 1.557 V at ss_cold on a 100 ns ramp to 1.58 V, because the overdriven core pulled its tap down while the feed charged the reference close to vcc. A diode-connected HBT now sits over the multiplier device, so the reference is shared by two junctions in series. Neither exceeds 0.92 V.
 
 Whole chain
 ~~~~~~~~~~~

@@ -19,14 +19,15 @@ LOAD_OHM = 100.0
 WINDOW_PERIODS = 8
 
 # end of the chain benches' records, and the window ends read from one long record
-CHAIN_STOP = 8e-9
-SETTLE_ENDS = (2.5e-9, 6e-9, 8e-9, 16e-9, 40e-9)
+CHAIN_STOP = 10e-9
+SETTLE_ENDS = (2.5e-9, 8e-9, 10e-9, 16e-9, 40e-9)
 
 # The PTAT core sits near 55 mV on its rsil when it runs. A failed operating point falls
 # back to a transient start, which can leave the self-biased core off, so such a run is refused.
 CORE_NODE = "v(xdut.xbias.ptat)"
 CORE_MIN_V = 0.02
-CORE_CURRENT = "@q.xdut.xbias.xqa.qnpn13g2[ic]"
+# ngspice writes a saved device quantity as a current vector
+CORE_CURRENT = "i(@q.xdut.xbias.xqa.qnpn13g2[ic])"
 
 
 def phasor(time, value, frequency, periods=WINDOW_PERIODS, end=None):

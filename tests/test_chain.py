@@ -205,11 +205,11 @@ def test_chain_mode_prints_gain_power_and_vce(tmp_path, capsys):
 
 
 def test_settle_mode_reads_the_chain_window_against_the_record_end(tmp_path, capsys):
-    # the IF sits 10% high until 9 ns, so the window ending at 8 ns reads 0.83 dB over the end
+    # the IF sits 10% high until 11 ns, so the window ending at 10 ns reads 0.83 dB over the end
     time = np.arange(0, 40e-9 + 0.25e-12, 0.5e-12)
     (tmp_path / "run.sp").write_text("settle case\n.end\n")
     for phase in (0, 90):
-        amplitude = np.where(time < 9e-9, 0.11, 0.1)
+        amplitude = np.where(time < 11e-9, 0.11, 0.1)
         if_diff = tone(time, 1.0, 8e9, phase) * amplitude
         write_raw(tmp_path / f"chain_settle_p{phase}.raw", {
             "time": time,
