@@ -15,7 +15,7 @@ CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := lna_sp chain startup
 JOBS ?= 4
 
-.PHONY: check test draw layout pictures signoff sim crossings settle
+.PHONY: check test draw extract layout pictures signoff sim crossings settle extracted
 
 check: test draw signoff
 
@@ -31,6 +31,14 @@ $(LAYOUT)/npn13G2.gds: layout/kit_npn.py
 
 $(LAYOUT)/%.gds: layout/%.tcl $(LAYOUT)/npn13G2.gds
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+
+# extract the drawn cells and merge each MOS's fingers back into one device
+# Magic writes every finger as a device of its own, which made the chain ten times slower.
+extract: draw
+	@for cell in $(DRAWN); do \
+		signoff extract signoff/furlrx_$$cell.toml $$cell || exit 1; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 # pictures of the drawn cells for the documents
 pictures: $(foreach cell,$(DRAWN),doc/layout_$(cell).png)
@@ -61,12 +69,19 @@ sim:
 # each block's shortest bench where the ranges cross, outside the sign-off
 crossings: draw
 	@mkdir -p build
-	signoff sim crossings/furlrx_crossings.toml $(CROSSING_BENCHES) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
+	signoff sim sweeps/furlrx_crossings.toml $(CROSSING_BENCHES) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
 		--samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 	$(PYTHON) tools/crossings_table.py build/crossings.log $(CROSSINGS) | tee build/crossings_table.rst
 
 # one long chain record per corner, against the chain window
-settle: draw
+settle: extract
 	@mkdir -p build
 	signoff sim $(CONFIG) chain_settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) \
 		--out build/settle | tee build/settle.log
+
+# the chain benches on the extracted mixer and LO buffer at every corner, outside the sign-off
+# Each 10 ns chain transient takes about 3 minutes on the extraction against 30 s on the schematic.
+extracted: extract
+	@mkdir -p build
+	signoff sim sweeps/furlrx_extracted.toml chain chain_supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+		--samples 0 -j $(JOBS) --out build/extracted_chain | tee build/extracted_chain.log

@@ -241,7 +241,43 @@ The chain's phasor first interpolated each record with straight lines onto 64 po
 The chain window
 ----------------
 
-The chain's window is read over the last eight IF periods of its record. The LO's start knocks the IF follower bases down, and they recover with a time constant of about 2.5 ns, so the record was made longer rather than the recovery faster. ``make settle`` runs one 40 ns record per corner (``chain_settle``) and reads the gain over windows that end at 2.5, 6, 8, 16 and 40 ns. At tt (schematic) they read 12.944, 12.907, 12.899, 12.892 and 12.892 dB. The 16 ns and 40 ns windows agree within 0.001 dB, and the former 2.5 ns window read 0.052 dB high, against 0.02 dB allowed. The chain benches now stop at 8 ns, 0.007 dB from settled at tt, and power reads 25.65 mW there against 25.98 mW at 2.5 ns.
+The chain's window is read over the last eight IF periods of its record. The LO's start knocks the IF follower bases down, and they recover with a time constant of about 2.5 ns, so the record was made longer rather than the recovery faster. ``make settle`` runs one 40 ns record per corner (``chain_settle``) and reads the gain over windows that end at 2.5, 8, 10, 16 and 40 ns. The table gives the gain at -40 dBm over each window. The tt record is of the schematic. The others ran with the drawn LO buffer's extraction and the mixer as a schematic, in ``signoff sim signoff/furlrx.toml chain_settle``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.5 ns (dB)
+     - 10 ns (dB)
+     - 16 ns (dB)
+     - 40 ns (dB)
+     - 10 ns less 40 ns (dB)
+   * - tt
+     - 12.944
+     - 12.896
+     - 12.892
+     - 12.892
+     - 0.003
+   * - ss_cold
+     - 12.064
+     - 12.003
+     - 11.997
+     - 11.996
+     - 0.007
+   * - ss_hot
+     - 10.860
+     - 10.759
+     - 10.748
+     - 10.745
+     - 0.013
+   * - ff_hot
+     - 13.115
+     - 13.080
+     - 13.078
+     - 13.079
+     - 0.002
+
+The 16 ns and 40 ns windows agree within 0.001 dB at tt (0.002 dB at ss_hot). The former 2.5 ns window read up to 0.115 dB high (ss_hot), against 0.02 dB allowed, and 8 ns still read 0.024 dB high there, so the chain benches now stop at 10 ns. The ff_cold record did not finish within the bench's time limit on a loaded machine (one phase took 18 minutes) and is not in the table. Power over the window falls by about 1.5% between 2.5 ns and settled.
 
 Run time
 --------
@@ -298,6 +334,9 @@ Mixer and LO buffer
 * The LO buffer's temperature-flat base bias (a Vbe multiplier on a PTAT resistor) held the LO bases low through its 21.7 kohm divider while the tail was already on, so the LO pair reached 1.508 V at ff_cold on the 100 ns ramp. Its decoupling capacitor goes to vcc, which gives 1.443 V.
 * The quad sink and LO tail Vds were PTAT drops (0.18 to 0.29 V over temperature), so at ss_cold and 1.38 V the sinks sat at 0.18 V and the LO tail at 0.16 V, and at ss_hot the quad reached 0.33 V of forward Vbc at -25 dBm. Both base feeds are now Vbe multipliers on a PTAT resistor, which hold the sink Vds at 0.22 V and the LO tail at 0.26 V from -40 to 105 C, and the forward Vbc at 0.23 V.
 
+* On a 100 ns ramp the quad carried 1.578 V at ff_cold and 1.541 V at tt with 1.58 V, about 45 ns after the ramp, because the quad sinks pulled the quad emitters to ground while the quad bases were still rising. Returning the quad base capacitor to vcc did not help. A hold device now shorts the sink gate until the quad base bias turns its sense device on, so the sinks start after the bases, and the quad stays under the LO pair's 1.436 V at ff_cold in the start-up runs of the start-up table.
+* The drawn mixer needed 20 um PMOS fingers in the two wide mirror devices, so that no point lies over 20 um from its well tie, and every long rsil is a chain of straight segments, each about 1.3 um shorter per joint than an even split to make up for the 18 ohm of its two end contacts.
+
 LNA
 ~~~
 
@@ -324,7 +363,7 @@ Whole chain
 ~~~~~~~~~~~
 
 * The first chain runs at ss_cold reached their operating point only through ngspice's transient fallback. The chain's measurement refuses a run whose PTAT core node sits under 20 mV, so a core left off by the fallback cannot pass as a result. The runs so far all had the core on.
-* The start-up bench first stopped at the end of each ramp and read at most 1.437 V. Run on for twice the ramp plus 500 ns, it shows the blocks settling after the supply: at ff_cold the quad sinks pull the quad emitters to ground about 45 ns after a 100 ns ramp while the quad bases are still rising, so the quad carries 1.578 V, and at ff_hot an IF follower reaches 1.572 V about 260 ns after the ramp. Returning the quad base bias capacitor to vcc did not help and was not kept. This is open: the quad base feed and the sinks must come up in the right order.
+* The start-up bench first stopped at the end of each ramp and read at most 1.437 V. Run on for twice the ramp plus 500 ns, it shows the blocks settling after the supply: at ff_cold the quad sinks pull the quad emitters to ground about 45 ns after a 100 ns ramp while the quad bases are still rising, so the quad carries 1.578 V, and at ff_hot an IF follower reaches 1.572 V about 260 ns after the ramp. Both are fixed by bringing the bases up before the sinks (mixer and IF buffer above).
 * ngspice's ``vecmax(a, b)`` forms a complex number, so the first start-up bench read Vce too low. Vce is now taken by one script over every npn13G2 of the flattened netlist, in every transient.
 
 Cascaded noise estimate

@@ -87,3 +87,53 @@ The plan of furlrx was reviewed before design work started, by reading it agains
      - The gm pair's collectors sit at vcc through coils and their emitters only I Rdeg above ground (about 80 mV at -40 C), so their Vce reaches 1.50 V at ff_cold before any signal, and passes it at -25 dBm input where no run measured Vce.
      - A common drop of at least 0.15 V under Q3 and Q4, and Vce taken over every chain transient, the -25 dBm runs included.
      - ``chain.vce_max_v`` (over the -40 dBm and -25 dBm runs), ``chain_supply.vce_max_v``
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with every block on transistors, was read again against the specification, and each case below was confirmed with the shortest simulation that shows it. Figures are from the schematic unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - serious
+     - After a 100 ns ramp the IF followers carried the whole supply for 0.3 to 0.6 us at every corner (1.574 V at ff_cold, 1.573 V at tt with 1.58 V), because their sinks turned on before the follower bases rose.
+     - The feed and stack PMOS devices are 16 times smaller, and a 100 ns low-pass holds the sink feed's gate, so the sinks rise about 200 ns after the bases. The followers reach at most 1.396 V. The start-up record runs 3 us past each ramp.
+     - ``startup.vce_max_v`` at every corner (vce_max_startup) and at 1.58 V with every process (vce_max_startup_top_supply)
+   * - R15
+     - serious
+     - The LNA's Q2 base reference was carried to ground by one HBT, which reached 1.518 V at tt and 1.557 V at ss_cold on a 100 ns ramp to 1.58 V, because the overdriven core pulled its tap down.
+     - A diode-connected HBT sits over the multiplier device, and neither sees more than 0.92 V. Bounding the core's overdrive is open after three attempts (design notes, Bias), because a faster release lets the LO tail lead its bases.
+     - ``startup.vce_max_v`` at 1.58 V with every process; ``chain.vce_max_v``
+   * - R16
+     - serious
+     - Below 1.5 V of supply no start-up run can miss 1.5 V, and the core ran 2.2 to 5.4 times its settled current at the end of a 100 ns ramp with only a 5 uA floor on it.
+     - The start-up bench also runs at 1.58 V with every process corner, and the core current 1 us after each ramp must lie within 10% of its settled value. The overdrive at the ramp end itself is listed as open.
+     - the project's rows vce_max_startup_top_supply and bias_core_settling (``startup.core_settle_pct``)
+   * - R17
+     - moderate
+     - The IF follower sinks sat at 0.23 to 0.25 V of Vce at ss_cold, because their drop was PTAT.
+     - The sink base replica is a Vbe multiplier on a PTAT foot, which gives 0.32 to 0.35 V at every corner.
+     - the sink table in the design notes; ``chain_p1db.compression_db``
+   * - R18
+     - moderate
+     - The chain read its window before the IF buffer settled: 12.958 dB at 2.5 ns against 12.905 dB settled at tt.
+     - The chain records run 10 ns. One 40 ns record per corner (``make settle``) places the window, which lies within 0.013 dB of settled at every corner run.
+     - ``chain_settle``, recorded in the design notes
+   * - R19
+     - moderate
+     - At the cold slow corner every bench's operating point came from ngspice's pseudo-transient fallback, which no DC solution confirms.
+     - Each small-signal bench compares its operating point with the state 2.5 us after a 100 ns supply ramp, node by node, and holds the difference to 0.5 mV.
+     - the project's rows lna_sp_operating_point, lna_noise_operating_point and cascade_noise_operating_point
+   * - R20
+     - moderate
+     - The phasor's straight-line interpolation turned the 40 GHz RF + LO line into -78 dBc of image, so ``chain.image_dbc`` read the measurement.
+     - The phasor integrates a cubic spline through the simulator's points. The chain now reads -106 dBc at tt on the schematic.
+     - the test case of a 40 GHz tone 10 dB under an 8 GHz one, below -100 dBc; the project's rows image_rejection and image_rejection_mismatch
