@@ -279,6 +279,15 @@ The chain's window is read over the last eight IF periods of its record. The LO'
 
 The 16 ns and 40 ns windows agree within 0.001 dB at tt (0.002 dB at ss_hot). The former 2.5 ns window read up to 0.115 dB high (ss_hot), against 0.02 dB allowed, and 8 ns still read 0.024 dB high there, so the chain benches now stop at 10 ns. The ff_cold record did not finish within the bench's time limit on a loaded machine (one phase took 18 minutes) and is not in the table. Power over the window falls by about 1.5% between 2.5 ns and settled.
 
+The drawn core
+--------------
+
+The mixer (627 by 113 um) and the LO buffer (140 by 117 um) pass DRC with no error and match LVS in their own configurations, where each block's power is taken on its extraction at tt: 4.99 mW for the LO buffer against 7.5 mW, and 6.72 mW for the mixer (``signoff run signoff/furlrx_mixer.toml`` and ``furlrx_lo_buffer.toml``). The LO buffer adds about 4.7 fF on each LO output, 13 fF on each base and 242 fF on the tail node.
+
+Magic writes every MOS finger as a device of its own, 283 in the mixer and 168 in the LO buffer, and the chain ran about 30 times slower on that netlist. ``make extract`` merges each device's fingers back into one device with its finger count (``layout/merge_fingers.py``), which leaves the chain about 7 times slower than on the schematic (a 10 ns transient in about 3 minutes). The sign-off's chain rows therefore still run on the schematic, and ``make extracted`` runs the chain benches on the extraction of both cells.
+
+The chain at tt on the extraction (``signoff sim signoff/furlrx.toml chain --corner tt`` with both cells extracted, run ``work/me/chainx_tt``) gives 14.49 dB of conversion gain, 0.90 dB of compression at -25 dBm, -51.4 dBc of image, 25.6 mW and at most 1.31 V of Vce. The gain is 1.6 dB above the schematic's 12.89 dB. The stage table splits it as 21.74 dB for the LNA to the gm bases (18.2 dB on the schematic), -1.40 dB for the mixer (+0.50 dB) and -2.84 dB for the IF buffer, so the extraction retunes the double-tuned LNA and RF balun through the capacitance at the gm bases, which was estimated at 8 fF a side. The compression is 0.1 dB inside its limit, and the image is set by the layout's imbalance. The supply step on the extraction and the other corners were still running when these notes were written and are not recorded. The RF balun and the estimated wire loads at the gm bases must be tuned again against the extraction before the drawn core is signed off.
+
 Run time
 --------
 
