@@ -279,6 +279,52 @@ The chain's window is read over the last eight IF periods of its record. The LO'
 
 The 16 ns and 40 ns windows agree within 0.001 dB at tt (0.002 dB at ss_hot). The former 2.5 ns window read up to 0.115 dB high (ss_hot), against 0.02 dB allowed, and 8 ns still read 0.024 dB high there, so the chain benches now stop at 10 ns. The ff_cold record did not finish within the bench's time limit on a loaded machine (one phase took 18 minutes) and is not in the table. Power over the window falls by about 1.5% between 2.5 ns and settled.
 
+Crossings
+---------
+
+The crossing corners are in ``sweeps/furlrx_crossings.toml``: ss_cold_high (slow MOS, wcs passives and HBTs, -40 C, 1.58 V), ff_hot_low (fast, bcs, 105 C, 1.43 V), ss_bcs_cold (slow MOS with bcs passives and HBTs, -40 C, 1.43 V) and ff_wcs_hot (fast MOS with wcs passives and HBTs, 105 C, 1.58 V). The LNA's shortest bench is ``lna_sp``, the bias's is ``startup``, and the mixer, LO buffer and IF buffer have only the chain. The figures below come from ``signoff sim sweeps/furlrx_crossings.toml lna_sp startup`` on the schematic, with the start-up rows also run at 1.58 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_bcs_cold
+     - ff_wcs_hot
+   * - S11 worst (dB)
+     - -20.1
+     - -19.5
+     - ngspice crashed
+     - -13.9
+   * - Rollett K least
+     - 3.73
+     - 2.65
+     - ngspice crashed
+     - 3.97
+   * - Q1 current (mA)
+     - 3.31
+     - 4.79
+     - ngspice crashed
+     - 3.28
+   * - Operating point drift (mV)
+     - 0.17
+     - 0.05
+     - ngspice crashed
+     - 0.11
+   * - Start-up Vce, worst of the corner's supply and 1.58 V (V)
+     - 1.419
+     - 1.341
+     - 1.426
+     - 1.341
+   * - Core at the ramp end over settled
+     - 4.0
+     - 1.7
+     - 2.8
+     - 2.1
+
+Every row is met at the crossings that ran. ``lna_sp`` at ss_bcs_cold stopped with a segmentation fault of ngspice (exit code -11), so that crossing is not shown and is listed as open. The chain at the crossings was run only on an earlier state of the circuit, at ss_cold_high and ff_hot_low (12.14 and 13.00 dB, the LO tail at 0.27 V of Vds or more, the LO pair at most 0.30 V forward), and not on the one committed here. ``make crossings`` runs all three benches at the four corners.
+
 The drawn core
 --------------
 
