@@ -337,7 +337,7 @@ The chain at tt on the extraction (``signoff sim signoff/furlrx.toml chain --cor
 Run time
 --------
 
-The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step, the whole chain with 60 HBTs and 37 hv MOS devices) took 28 s on one thread at tt, about 7 s a transient, measured while other simulations shared the machine. A whole ``signoff run`` counts 102 chain transients (chain and chain_p1db four a corner each, chain_supply four a corner, cascade_noise two a corner, and 32 for the eight mismatch samples), 15 start-up ramps and 15 more for the planted fault. On 8 cores it took between 2 and 3.5 minutes of wall time.
+The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step) took 28 s on one thread at tt, about 7 s a transient, and the whole ``signoff run`` took 2 to 3.5 minutes on 8 cores. With the 10 ns window a chain transient takes about 30 s at tt on the schematic on an idle machine, and 2 to 2.5 minutes with every core loaded. The fast cold corner is several times slower (a 40 ns record took 18 minutes at ff_cold against 3.5 minutes at tt), so the chain benches carry a 60 minute limit a deck. A whole ``signoff run`` counts about 100 chain transients of 10 ns and 25 start-up decks. Its time on 8 cores was not measured to the end in this state: a run started on a clean clone had finished the chain, chain_p1db and most of chain_supply after about 45 minutes, with the ff_cold decks the last to run.
 
 Design failures
 ---------------
