@@ -279,6 +279,13 @@ The chain's window is read over the last eight IF periods of its record. The LO'
 
 The 16 ns and 40 ns windows agree within 0.001 dB at tt (0.002 dB at ss_hot). The former 2.5 ns window read up to 0.115 dB high (ss_hot), against 0.02 dB allowed, and 8 ns still read 0.024 dB high there, so the chain benches now stop at 10 ns. The ff_cold record did not finish within the bench's time limit on a loaded machine (one phase took 18 minutes) and is not in the table. Power over the window falls by about 1.5% between 2.5 ns and settled.
 
+PTAT reference spread
+---------------------
+
+The PTAT core current, read over the chain's window at -40 dBm in the sign-off run's ``chain`` bench (``chain.core_ua``, schematic), is 24.97 uA at tt, 21.26 uA at ss_cold, 22.29 uA at ss_hot, 28.19 uA at ff_cold and 29.81 uA at ff_hot. Over the eight mismatch samples at tt it lies between 23.84 and 27.27 uA. Every block's bias is a copy of it, so the mismatch samples also spread the chain's power from 24.6 to 28.7 mW.
+
+The same samples put the 2LO - RF image between -29.0 and -52.3 dBc, where the corners without mismatch read -104 to -120 dBc. One sample misses the -30 dBc of the row image_rejection_mismatch, which is listed as open.
+
 Crossings
 ---------
 
@@ -337,7 +344,7 @@ The chain at tt on the extraction (``signoff sim signoff/furlrx.toml chain --cor
 Run time
 --------
 
-The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step) took 28 s on one thread at tt, about 7 s a transient, and the whole ``signoff run`` took 2 to 3.5 minutes on 8 cores. With the 10 ns window a chain transient takes about 30 s at tt on the schematic on an idle machine, and 2 to 2.5 minutes with every core loaded. The fast cold corner is several times slower (a 40 ns record took 18 minutes at ff_cold against 3.5 minutes at tt), so the chain benches carry a 60 minute limit a deck. A whole ``signoff run`` counts about 100 chain transients of 10 ns and 25 start-up decks. Its time on 8 cores was not measured to the end in this state: a run started on a clean clone had finished the chain, chain_p1db and most of chain_supply after about 45 minutes, with the ff_cold decks the last to run.
+The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step) took 28 s on one thread at tt, about 7 s a transient, and the whole ``signoff run`` took 2 to 3.5 minutes on 8 cores. With the 10 ns window a chain transient takes about 30 s at tt on the schematic on an idle machine, and 2 to 2.5 minutes with every core loaded. The fast cold corner is several times slower (a 40 ns record took 18 minutes at ff_cold against 3.5 minutes at tt), so the chain benches carry a 60 minute limit a deck. A whole ``signoff run`` counts about 100 chain transients of 10 ns and 25 start-up decks. Its time on 8 cores was not measured to the end in this state: a run started on a clean clone had finished every chain deck but those at ff_cold after about 30 minutes, and the ff_cold decks were the last to run.
 
 Design failures
 ---------------
