@@ -74,7 +74,6 @@ class Run:
                 raise KeyError(f"{path}: vector {key} missing")
         if float(np.min(self.waves[CORE_NODE])) < CORE_MIN_V:
             raise ValueError(f"{path}: the bias core is off ({CORE_NODE} under {CORE_MIN_V} V)")
-        self.if_phasor = self.if_phasor_at(None)
         self.emf = abs(phasor(self.waves["time"], self.waves["v(rf_src)"], F_RF))
 
     def if_phasor_at(self, end):

@@ -7,6 +7,7 @@ import sys
 import tempfile
 
 from measure.netlist import leaf_terminals
+from measure.vce import required_nodes
 
 HBT = "npn13g2"
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -37,9 +38,8 @@ def terminal_nodes(root):
         mos = leaf_terminals(deck, root, leaf=MOS)
     if not hbts or not mos:
         raise ValueError("the chain holds no HBT or no hv MOS")
-    nodes = {nodes[index] for _, nodes in hbts + mos for index in (0, 2)}
-    nodes.discard("0")
-    return sorted(nodes)
+    # HBT collector and emitter, MOS drain and source, share terminal places 0 and 2
+    return required_nodes(hbts + mos)
 
 
 def save_lines(root):

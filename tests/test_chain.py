@@ -181,16 +181,21 @@ def make_folder(folder, tags, if_amplitude, image_amplitude=0.0, core_v=0.055):
     for tag, amplitude in zip(tags, if_amplitude):
         for phase in (0, 90):
             if_diff = tone(time, amplitude, 8e9, phase) + tone(time, image_amplitude, 8e9, -phase)
-            write_raw(folder / f"chain_{tag}_p{phase}.raw", {
-                "time": time,
-                "v(rf_src)": tone(time, 0.0356, 24e9, phase),
-                "v(if_p)": 0.6 + if_diff / 2,
-                "v(if_n)": 0.6 - if_diff / 2,
-                "v(vcc)": np.full_like(time, 1.5),
-                "i(vvcc)": np.full_like(time, -0.02),
-                "v(xdut.xbias.ptat)": np.full_like(time, core_v),
-                chain.CORE_CURRENT: np.full_like(time, 25e-6),
-            })
+            write_chain_record(folder / f"chain_{tag}_p{phase}.raw", time, phase, if_diff, core_v)
+
+
+def write_chain_record(path, time, phase, if_diff, core_v=0.055):
+    """One chain transient: the RF source at its phase, the IF difference, the supply and the core."""
+    write_raw(path, {
+        "time": time,
+        "v(rf_src)": tone(time, 0.0356, 24e9, phase),
+        "v(if_p)": 0.6 + if_diff / 2,
+        "v(if_n)": 0.6 - if_diff / 2,
+        "v(vcc)": np.full_like(time, 1.5),
+        "i(vvcc)": np.full_like(time, -0.02),
+        "v(xdut.xbias.ptat)": np.full_like(time, core_v),
+        chain.CORE_CURRENT: np.full_like(time, 25e-6),
+    })
 
 
 def test_chain_mode_prints_gain_power_and_vce(tmp_path, capsys):
@@ -211,15 +216,7 @@ def test_settle_mode_reads_the_chain_window_against_the_record_end(tmp_path, cap
     for phase in (0, 90):
         amplitude = np.where(time < 11e-9, 0.11, 0.1)
         if_diff = tone(time, 1.0, 8e9, phase) * amplitude
-        write_raw(tmp_path / f"chain_settle_p{phase}.raw", {
-            "time": time,
-            "v(rf_src)": tone(time, 0.0356, 24e9, phase),
-            "v(if_p)": 0.6 + if_diff / 2,
-            "v(if_n)": 0.6 - if_diff / 2,
-            "v(vcc)": np.full_like(time, 1.5),
-            "i(vvcc)": np.full_like(time, -0.02),
-            "v(xdut.xbias.ptat)": np.full_like(time, 0.055),
-        })
+        write_chain_record(tmp_path / f"chain_settle_p{phase}.raw", time, phase, if_diff)
     assert chain.main(["settle", "--folder", str(tmp_path), "--root", ROOT]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["window_error_db"]) == pytest.approx(20 * math.log10(1.1), abs=0.01)
