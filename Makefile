@@ -15,9 +15,9 @@ CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := lna_sp chain startup
 JOBS ?= 4
 
-.PHONY: check test draw extract layout pictures signoff sim crossings settle extracted
+.PHONY: check test draw extract layout pictures signoff sim crossings settle
 
-check: test draw signoff
+check: test extract signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -54,20 +54,20 @@ layout: draw
 		signoff run signoff/furlrx_$$cell.toml || exit 1; \
 	done
 
-signoff: draw
+signoff: extract
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-sim:
+sim: extract
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # each block's shortest bench where the ranges cross, outside the sign-off
-crossings: draw
+crossings: extract
 	@mkdir -p build
 	signoff sim sweeps/furlrx_crossings.toml $(CROSSING_BENCHES) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
 		--samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
@@ -78,10 +78,3 @@ settle: extract
 	@mkdir -p build
 	signoff sim $(CONFIG) chain_settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) \
 		--out build/settle | tee build/settle.log
-
-# the chain benches on the extracted mixer and LO buffer at every corner, outside the sign-off
-# Each 10 ns chain transient takes about 3 minutes on the extraction against 30 s on the schematic.
-extracted: extract
-	@mkdir -p build
-	signoff sim sweeps/furlrx_extracted.toml chain chain_supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
-		--samples 0 -j $(JOBS) --out build/extracted_chain | tee build/extracted_chain.log

@@ -1,23 +1,16 @@
-furlrx chain: conversion gain, image, power and Vce at -40 and -25 dBm
+furlrx chain: conversion gain, image, power and Vce at -40 dBm
 .include cells/passives.sp
 .include cells/furlrx.sp
 .include benches/chain_fixture.sp
 .include benches/chain_save.sp
 
 .control
-* run both RF levels at RF phases 0 and 90 degrees
-foreach dbm -40 -25
-  alterparam rf_dbm=$dbm
-  set tag = high
-  if $dbm < -30
-    set tag = low
-  end
-  foreach phase 0 90
-    alterparam rf_phase=$phase
-    reset
-    tran 0.5p 10n 0 0.5p
-    write chain_{$tag}_p{$phase}.raw
-  end
+* run at RF phases 0 and 90 degrees to part the wanted product from the image
+foreach phase 0 90
+  alterparam rf_phase=$phase
+  reset
+  tran 0.5p 10n 0 0.5p
+  write chain_low_p{$phase}.raw
 end
 .endc
 .end

@@ -18,4 +18,6 @@ xdut rf_in lo_in if_p if_n vcc 0 furlrx
 * 100 ohm differential IF load
 rload if_p if_n 100
 
-.option method=gear reltol=1e-4
+* KLU solves the extracted core's coupling capacitances about four times faster than ngspice's
+* default sparse solver, which spent most of each step factoring the filled-in matrix.
+.option method=gear reltol=1e-4 klu

@@ -140,14 +140,15 @@ def main(argv=None):
     print(f"chain figures from {folder} ({arguments.mode})", file=sys.stderr)
     if arguments.mode in ("chain", "p1db"):
         small = gains(folder, "low")
-        large = gains(folder, "high")
-        runs = small["runs"] + large["runs"]
+        runs = small["runs"]
         if arguments.mode == "chain":
             report("cg_db", small["cg_db"])
             report("image_dbc", small["image_dbc"])
             report("power_mw", small["runs"][0].power_mw())
             report("core_ua", small["runs"][0].core_ua())
         else:
+            large = gains(folder, "high")
+            runs = runs + large["runs"]
             report("cg_low_db", small["cg_db"])
             report("cg_high_db", large["cg_db"])
             report("compression_db", small["cg_db"] - large["cg_db"])

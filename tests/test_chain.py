@@ -243,6 +243,13 @@ def test_supply_mode_ghost_level(tmp_path, capsys):
 def test_missing_run_fails(tmp_path):
     make_folder(tmp_path, ["low"], [0.1])
     with pytest.raises(OSError):
+        chain.main(["p1db", "--folder", str(tmp_path), "--root", ROOT])
+
+
+def test_missing_phase_fails(tmp_path):
+    make_folder(tmp_path, ["low"], [0.1])
+    os.remove(tmp_path / "chain_low_p90.raw")
+    with pytest.raises(OSError):
         chain.main(["chain", "--folder", str(tmp_path), "--root", ROOT])
 
 
