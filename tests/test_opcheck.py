@@ -21,6 +21,7 @@ def records(tmp_path, shift_node, shift):
     settled[shift_node][0] = 0.7
     write_raw(tmp_path / "op.raw", operating_point, plot="Operating Point")
     write_raw(tmp_path / "settle.raw", settled)
+    (tmp_path / "cells.spice").write_text(".subckt mixer a b\nR1 a b 1k\n.ends mixer\n")
 
 
 @pytest.mark.parametrize("node, shift", [("v(n3)", 2e-3), ("v(n9)", -0.5e-3)])
@@ -30,6 +31,27 @@ def test_drift_is_the_largest_settled_difference(tmp_path, capsys, node, shift):
     printed = capsys.readouterr()
     assert f"op_drift_mv = {abs(shift) * 1e3:.6g}" in printed.out
     assert node in printed.err
+
+
+def test_floating_net_is_left_out(tmp_path, capsys):
+    records(tmp_path, "v(n5)", 0.2)
+    (tmp_path / "cells.spice").write_text(".subckt mixer a b\nRfloat0 n5 0 1e15\nR1 a b 1k\n.ends mixer\n")
+    assert opcheck.main(["--folder", str(tmp_path)]) == 0
+    assert "op_drift_mv = 0" in capsys.readouterr().out
+
+
+def test_tied_net_is_kept(tmp_path, capsys):
+    records(tmp_path, "v(n5)", 0.2)
+    (tmp_path / "cells.spice").write_text(".subckt mixer a b\nRfloat0 n5 0 1e3\n.ends mixer\n")
+    assert opcheck.main(["--folder", str(tmp_path)]) == 0
+    assert "op_drift_mv = 200" in capsys.readouterr().out
+
+
+def test_missing_netlist_fails(tmp_path):
+    records(tmp_path, "v(n1)", 1e-3)
+    os.remove(tmp_path / "cells.spice")
+    with pytest.raises(OSError):
+        opcheck.main(["--folder", str(tmp_path)])
 
 
 def test_drift_picks_the_worst_in_both_orders():
