@@ -9,6 +9,13 @@ foreach phase 0 90
   alterparam rf_phase=$phase
   reset
   save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat)
+
+  * solve the operating point by a transient from a cold start
+  * Newton, gmin and source stepping find the whole chain's DC point only by chance (they failed
+  * at ff_cold with the extracted core), and a failed attempt leaves NaN in an HBT thermal node,
+  * which KLU cannot factor. A 4 us start from zero with every source on ends at the DC solution
+  * and takes the bias core through its own start-up. Reset clears optran.
+  optran 0 0 0 1n 4u 0
   tran 0.5p 40n 0 0.5p
   write chain_settle_p{$phase}.raw
 end
