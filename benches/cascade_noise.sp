@@ -36,6 +36,7 @@ iinject xdut.mix_if_n xdut.mix_if_p dc 0 ac 0
 * run temperature for the switching window
 btemper celsius 0 v=temper
 
+* ngspice's KLU solver, which the chain decks use, does not run .noise
 .option method=gear reltol=1e-4
 
 .control
@@ -56,6 +57,12 @@ alterparam sources_on=1
 foreach phase 0 90
   alterparam rf_phase=$phase
   reset
+
+  * solve the running chain's operating point by a 4 us transient from zero
+  * With the RF and LO sources in, Newton's method and gmin stepping stalled at ff_cold. The
+  * noise runs below keep Newton's point, because after optran the frozen-quad run at ff_hot
+  * read 1 dB of gain against 15.5 dB (and lna_sp's sp analysis crashed ngspice at tt).
+  optran 0 0 0 1n 4u 0
   save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat) v(xdut.xmix.base_p) v(xdut.xmix.base_n) v(celsius)
   tran 0.5p 10n 0 0.5p
   write chain_cascade_p{$phase}.raw

@@ -18,7 +18,7 @@ bias (PTAT constant-gm core with start-up) ──► a reference current into ev
 | if_buffer | cells/if_buffer.sp | in_p in_n out_p out_n vcc gnd ib |
 | bias | cells/bias.sp | vcc gnd ib_lna ib_mix ib_lo ib_if |
 
-The coils and baluns are lumped models with a Q of 15 (cells/passives.sp). They sit in the top netlist, outside the mixer and LO buffer, together with the estimated wire loads on the nets that leave the drawn core. The mixer and the LO buffer are drawn and pass DRC and LVS in their own configurations. The chain benches of the sign-off still simulate their schematics, because a 10 ns chain transient takes about 3 minutes on the extraction against about 30 s on the schematic. `make extracted` runs the chain benches on the C-only extraction of both drawn cells, with the rest of the chain as schematics, and its figures are recorded in the design notes. The LNA, IF buffer and bias stay schematics.
+The coils and baluns are lumped models with a Q of 15 (cells/passives.sp). They sit in the top netlist, outside the mixer and LO buffer, together with the estimated wire loads on the nets that leave the drawn core. The mixer and the LO buffer are drawn, pass DRC and LVS in their own configurations, and every bench of the sign-off simulates their C-only extraction (`make extract`), with the LNA, IF buffer and bias as schematics. `signoff sim ... --schematic` runs a bench on the schematics of all five cells instead.
 
 ## Results
 
@@ -62,19 +62,18 @@ Set up and run the whole sign-off:
     python3 -m pip install -r requirements.txt
     make check
 
-`make check` is the test command. It runs the measurement code's tests with pytest, draws the mixer and LO buffer with Magic, and then runs `signoff run` on each configuration in signoff/: furlrx.toml (kind models, every row of the chain), furlrx_mixer.toml and furlrx_lo_buffer.toml (kind analog, DRC, LVS, extraction and each block's own power row). Each run ends with its verdict line. To run every bench at one corner while you work, use `make sim CORNER=ss_hot`, or one bench with `signoff sim signoff/furlrx.toml chain --corner tt`.
+`make check` is the test command. It runs the measurement code's tests with pytest, draws and extracts the mixer and LO buffer with Magic, and then runs `signoff run` on each configuration in signoff/: furlrx.toml (kind models, every row of the chain), furlrx_mixer.toml and furlrx_lo_buffer.toml (kind analog, DRC, LVS, extraction and each block's own power row). Each run ends with its verdict line. To run every bench at one corner while you work, use `make sim CORNER=ss_hot`, or one bench with `signoff sim signoff/furlrx.toml chain --corner tt`.
 
 | Target | What it does |
 |---|---|
-| `make check` | pytest, `make draw`, then `signoff run` on every configuration, each ending with its verdict |
+| `make check` | pytest, `make extract`, then `signoff run` on every configuration, each ending with its verdict |
 | `make test` | pytest alone, with a line of dots and a count of passed tests |
 | `make draw` | the mixer and LO buffer GDS in build/layout/, from layout/mixer.tcl and layout/lo_buffer.tcl |
 | `make layout` | `make draw`, the quad's centroid check, then KLayout DRC, netgen LVS and C-only extraction through `signoff run` on each drawn cell's configuration |
 | `make pictures` | the two PNGs of the drawn cells in doc/ |
 | `make sim CORNER=tt` | every bench at one corner, with its figures |
 | `make crossings` | lna_sp, chain and startup at the four crossing corners of sweeps/furlrx_crossings.toml, the figures in build/crossings/ and a table in build/crossings_table.rst |
-| `make extract` | `signoff extract` of both drawn cells, with each MOS's fingers merged into one device by layout/merge_fingers.py |
-| `make extracted` | chain and chain_supply at the five corners on the extracted mixer and LO buffer (sweeps/furlrx_extracted.toml), figures in build/extracted_chain/ |
+| `make extract` | `signoff extract` of both drawn cells, with each MOS's fingers merged into one device by layout/merge_fingers.py, into build/extracted/ |
 | `make settle` | one 40 ns chain record per corner, with the gain read over windows ending at 2.5 to 40 ns |
 
 ## Layout
@@ -89,8 +88,8 @@ The mixer (627 by 113 um) and the LO buffer (140 by 117 um) are drawn with Magic
 
 | Bench | Figures | Method |
 |---|---|---|
-| chain | cg_db, image_dbc, power_mw, vce_max_v | whole chain, RF at -40 and -25 dBm, each at RF phases 0 and 90 degrees |
-| chain_p1db | compression_db | the same runs, gain at -40 dBm less gain at -25 dBm |
+| chain | cg_db, image_dbc, power_mw, core_ua, vce_max_v | whole chain, RF at -40 dBm at RF phases 0 and 90 degrees |
+| chain_p1db | compression_db | whole chain at -40 and -25 dBm, each at both RF phases, gain at -40 dBm less gain at -25 dBm |
 | chain_supply | gain_shift_db, phase_shift_deg, ghost_dbc | whole chain at the corner's supply and 50 mV below |
 | lna_sp | s11_max_db, k_min, delta_max, lb_cpi, ze_min_ohm, q1_ma | LNA S-parameters with the balun and mixer as load, K and delta by scikit-rf |
 | lna_noise | nf_db | .noise from 23.5 to 24.5 GHz, 290 K source |
@@ -100,7 +99,7 @@ The mixer (627 by 113 um) and the LO buffer (140 by 117 um) are drawn with Magic
 | chain_settle | cg and power over windows ending at 2.5 to 40 ns | one 40 ns chain record, outside the sign-off |
 | power (furlrx_mixer, furlrx_lo_buffer) | power_mw | the drawn cell alone on its own supply, with its real bias, LO and load |
 
-Two products land on the 8 GHz IF, RF - LO and 2LO - RF. Each chain figure therefore comes from two transients at RF phases 0 and 90 degrees, and the IF phasor X, read over the last eight whole IF periods of a 10 ns record through a cubic spline of the simulator's points, gives the wanted gain G1 = (X0 - jX90)/2 and the image G2 = (X0 + jX90)/2. Conversion gain is the transducer gain, IF power into 100 ohm over the power available from the 50 ohm source. The largest Vce is taken over every HBT of the netlist in every chain transient, the -25 dBm runs included. The small-signal benches (lna_sp, lna_noise, cascade_noise) check that their operating point agrees within 0.5 mV on every node with the state reached 2.5 us after a 100 ns supply ramp (op_drift_mv).
+Two products land on the 8 GHz IF, RF - LO and 2LO - RF. Each chain figure therefore comes from two transients at RF phases 0 and 90 degrees, and the IF phasor X, read over the last eight whole IF periods of a 10 ns record through a cubic spline of the simulator's points, gives the wanted gain G1 = (X0 - jX90)/2 and the image G2 = (X0 + jX90)/2. Conversion gain is the transducer gain, IF power into 100 ohm over the power available from the 50 ohm source. The largest Vce is taken over every HBT of the netlist in every transient of the bench. Each chain transient starts from an operating point that a 4 us transient from zero reaches (ngspice's optran), because Newton's method and its stepping find the whole chain's DC point only at some corners. The small-signal benches (lna_sp, lna_noise, cascade_noise) check that their operating point agrees within 0.5 mV on every node with the state reached 2.5 us after a 100 ns supply ramp (op_drift_mv).
 
 ## Documents
 
