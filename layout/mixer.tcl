@@ -30,7 +30,8 @@ proc cut {layer x y {w 0.3} {h 0.3}} {
 
 # widen a net's track to reach a stub
 proc reach {net x} {
-    global span
+    global span landings
+    lappend landings($net) $x
     if {[info exists span($net)]} {
         lassign $span($net) low high
         set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -39,14 +40,24 @@ proc reach {net x} {
     }
 }
 
+# find a net's track at x
+# The nets of a crossed pair change levels at the crossing, so each sees the other's
+# surroundings on the far side of the quad's centre line.
+proc track_y {net x} {
+    global track crossing
+    if {![info exists crossing($net)]} {return $track($net)}
+    lassign $crossing($net) left right at
+    return [expr {$x < $at ? $left : $right}]
+}
+
 # drop a Metal2 stub from the upper row to a track
 proc stub_up_row {net x y layer} {
-    global track survey
+    global survey
     if {$survey} {
         reach $net $x
         return
     }
-    set ty $track($net)
+    set ty [track_y $net $x]
     if {$layer == 1} {cut via1 $x $y}
     rect metal2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     cut via2 $x $ty
@@ -56,12 +67,12 @@ proc stub_up_row {net x y layer} {
 # raise a via stack and a Metal4 stub from the lower row to a track
 # The middle metals get pads 0.5 um long along dir (1 up, -1 down) for their least area.
 proc stub_low_row {net x y layer {dir 1}} {
-    global track survey
+    global survey
     if {$survey} {
         reach $net $x
         return
     }
-    set ty $track($net)
+    set ty [track_y $net $x]
     set far [expr {$y + $dir * 0.35}]
     if {$layer <= 1} {
         cut via1 $x $y
@@ -395,7 +406,7 @@ foreach row $quad style {near far} {
     set cell_y [expr {$cell_y - 6.71}]
 }
 set cell_y [expr {$lower_y - 3.78}]
-set x [expr {$quad_x + 6 * 6.3 - 3.35 + 4.0}]
+set x [expr {$quad_x + 5 * 6.3 + 3.35 + 4.0}]
 set x [expr {$x + [mim xclo_n lo_n base_n $x [expr {$lower_y - 19.0}] 13 -1] + 4.0}]
 
 # add the quad base bias capacitor
@@ -506,22 +517,57 @@ if {[llength [array names span]] != [llength $order]} {
     error "nets [array names span] are not all listed in order"
 }
 
+# cross each differential pair at the quad's centre line
+# The first net of a pair runs on the lower level left of the line and on the upper level
+# right of it, the second the other way round, so each pair's routes mirror each other.
+# The shift moves the crossing clear of the IF collector stubs beside the line.
+set crossed {if_n if_p -0.1 quad_p quad_n 0.0 base_p base_n 0.0}
+foreach {first second shift} $crossed {
+    set partner($first) $second
+    set partner($second) $first
+    set crossing_x($first) [expr {$quad_centre + $shift}]
+    set crossing_x($second) [expr {$quad_centre + $shift}]
+    set lower($first) 1
+}
+
 # give each net the lowest level free over its span, then stack the levels
+# A crossed pair takes two adjacent levels over the span of both nets.
+proc level_free {levels level low high} {
+    global span
+    if {$level >= [llength $levels]} {return 1}
+    foreach other [lindex $levels $level] {
+        lassign $span($other) other_low other_high
+        if {$low < $other_high + 1.5 && $other_low < $high + 1.5} {return 0}
+    }
+    return 1
+}
 set levels {}
 foreach net $order {
+    if {[info exists level_of($net)]} continue
     lassign $span($net) low high
+    set height 1
+    set nets [list $net]
+    if {[info exists partner($net)]} {
+        set other $partner($net)
+        lassign $span($other) other_low other_high
+        set low [expr {min($low, $other_low)}]
+        set high [expr {max($high, $other_high)}]
+        set height 2
+        set nets [expr {[info exists lower($net)] ? [list $net $other] : [list $other $net]}]
+    }
     set level 0
-    while {$level < [llength $levels]} {
-        set free 1
-        foreach other [lindex $levels $level] {
-            lassign $span($other) other_low other_high
-            if {$low < $other_high + 1.5 && $other_low < $high + 1.5} {set free 0}
-        }
-        if {$free} break
+    while {![level_free $levels $level $low $high] || ($height == 2 && ![level_free $levels [expr {$level + 1}] $low $high])} {
         incr level
     }
-    if {$level == [llength $levels]} {lappend levels {}}
-    lset levels $level [concat [lindex $levels $level] $net]
+    foreach member $nets {
+        while {$level >= [llength $levels]} {lappend levels {}}
+        lset levels $level [concat [lindex $levels $level] $member]
+        set level_of($member) $level
+        incr level
+    }
+    if {$height == 2} {
+        foreach member $nets {set span($member) [list $low $high]}
+    }
 }
 set y 0.0
 foreach level $levels {
@@ -535,6 +581,10 @@ foreach level $levels {
     }
     set y [expr {$y + $height + 1.0}]
 }
+foreach {first second shift} $crossed {
+    set crossing($first) [list $track($first) $track($second) $crossing_x($first)]
+    set crossing($second) [list $track($second) $track($first) $crossing_x($first)]
+}
 set channel_top $y
 set upper_y [expr {$channel_top + 2.5}]
 puts "channel of [llength $levels] levels, [format %.2f $channel_top] um"
@@ -544,21 +594,52 @@ load mixer
 cellname delete survey
 set survey 0
 array unset span
+array unset landings
 array unset placed
 uplevel #0 $rows
 
 # draw each track over its stubs
 foreach net $order {
+    if {[info exists crossing($net)]} continue
     lassign $span($net) low high
     set half [expr {$track_width($net) / 2}]
     rect metal3 [expr {$low - 0.15}] [expr {$track($net) - $half}] [expr {$high + 0.15}] [expr {$track($net) + $half}]
+}
+
+# draw each crossed pair
+# The lower-left net turns up on a Metal3 bar at the crossing, and its partner passes
+# under the bar on a Metal2 jumper between two vias 0.55 um either side.
+foreach {first second shift} $crossed {
+    lassign $crossing($first) bottom top at
+    set low [expr {min([tcl::mathfunc::min {*}$landings($first)], [tcl::mathfunc::min {*}$landings($second)])}]
+    set high [expr {max([tcl::mathfunc::max {*}$landings($first)], [tcl::mathfunc::max {*}$landings($second)])}]
+    if {$low >= $at - 1.0 || $high <= $at + 1.0} {error "pair $first $second does not span its crossing"}
+
+    rect metal3 [expr {[tcl::mathfunc::min {*}$landings($first)] - 0.15}] [expr {$bottom - 0.25}] [expr {$at + 0.15}] [expr {$bottom + 0.25}]
+    rect metal3 [expr {$at - 0.15}] [expr {$bottom - 0.25}] [expr {$at + 0.15}] [expr {$top + 0.25}]
+    rect metal3 [expr {$at - 0.15}] [expr {$top - 0.25}] [expr {[tcl::mathfunc::max {*}$landings($first)] + 0.15}] [expr {$top + 0.25}]
+
+    # keep the partner's Metal3 0.21 um or more from the bar
+    set left_end [expr {$at - 0.4}]
+    set right_end [expr {$at + 0.4}]
+    foreach x $landings($second) {
+        if {$x < $at} {set left_end [expr {max($left_end, $x + 0.15)}]} else {set right_end [expr {min($right_end, $x - 0.15)}]}
+    }
+    if {$left_end > $at - 0.36 || $right_end < $at + 0.36} {error "a stub of $second lands on the crossing at $at"}
+    rect metal3 [expr {[tcl::mathfunc::min {*}$landings($second)] - 0.15}] [expr {$top - 0.25}] $left_end [expr {$top + 0.25}]
+    rect metal3 $right_end [expr {$bottom - 0.25}] [expr {[tcl::mathfunc::max {*}$landings($second)] + 0.15}] [expr {$bottom + 0.25}]
+    cut via2 [expr {$at - 0.55}] $top
+    rect metal2 [expr {$at - 0.7}] [expr {$bottom - 0.15}] [expr {$at - 0.4}] [expr {$top + 0.15}]
+    rect metal2 [expr {$at - 0.7}] [expr {$bottom - 0.15}] [expr {$at + 0.7}] [expr {$bottom + 0.15}]
+    cut via2 [expr {$at + 0.55}] $bottom
 }
 
 # label the ports on their tracks, in the subcircuit's order
 set index 1
 foreach net {rf_p rf_n vb_gm fold_p fold_n lo_p lo_n if_p if_n vcc gnd ib} {
     set px [expr {[lindex $span($net) 0] + 0.1}]
-    box values $px $track($net) $px $track($net)
+    set py [track_y $net $px]
+    box values $px $py $px $py
     label $net c metal3
     port make $index
     incr index
