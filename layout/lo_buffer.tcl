@@ -108,16 +108,21 @@ rect metal2 11.45 14.8 11.95 16.6
 stack 11.7 16.3 1 2
 rect metal2 1.2 14.8 1.8 114.4
 
-# Place the switching pair as dummy A B B A dummy
+# Place the switching pair as dummy A B B A A B B A dummy
 # A is xq9 (base_p, lo_n) and B is xq10 (base_n, lo_p).
 puts "placing the switching pair"
 set pair_x 77.3
 set pair_y 28.0
 set columns {}
-for {set i 0} {$i < 6} {incr i} {
-    lappend columns [expr {$pair_x + ($i - 2.5) * 6.3}]
+for {set i 0} {$i < 10} {incr i} {
+    lappend columns [expr {$pair_x + ($i - 4.5) * 6.3}]
 }
-lassign $columns dummy_left a_left b_left b_right a_right dummy_right
+set dummy_left [lindex $columns 0]
+set dummy_right [lindex $columns end]
+set a_columns [lmap i {1 4 5 8} {lindex $columns $i}]
+set b_columns [lmap i {2 3 6 7} {lindex $columns $i}]
+set a_left [lindex $a_columns 0]
+set a_right [lindex $a_columns end]
 foreach x $columns {
     npn $x $pair_y
 }
@@ -127,7 +132,9 @@ rect metal2 [expr {$a_left - 0.9}] [expr {$pair_y - 0.6}] [expr {$a_right + 0.9}
 rect metal2 [expr {$pair_x - 0.5}] 14.8 [expr {$pair_x + 0.5}] $pair_y
 
 # Take bases and collectors to mirrored Metal3 tracks
-foreach {x base collector} [list $a_left 22.0 35.0 $b_left 23.5 33.5 $b_right 23.5 33.5 $a_right 22.0 35.0] {
+foreach x [concat $a_columns $b_columns] {
+    set base [expr {$x in $a_columns ? 22.0 : 23.5}]
+    set collector [expr {$x in $a_columns ? 35.0 : 33.5}]
     rect metal1 [expr {$x - 0.25}] [expr {$base - 0.35}] [expr {$x + 0.25}] [expr {$pair_y - 1.02}]
     stack $x $base 1 3
     rect metal1 [expr {$x - 0.25}] [expr {$pair_y + 1.01}] [expr {$x + 0.25}] [expr {$collector + 0.35}]
@@ -136,15 +143,16 @@ foreach {x base collector} [list $a_left 22.0 35.0 $b_left 23.5 33.5 $b_right 23
 # Draw each base track and each collector track the same length
 rect metal3 27.7 21.75 103.0 22.25
 rect metal3 51.6 23.25 126.9 23.75
-rect metal3 67.35 33.25 87.25 33.75
-rect metal3 67.35 34.75 87.25 35.25
+rect metal3 54.9 33.25 99.7 33.75
+rect metal3 54.9 34.75 99.7 35.25
 
-# Short the dummies to ground, with a substrate tap beside each
-foreach {x tap} [list $dummy_left 54.5 $dummy_right 99.1] {
+# Short the dummies to ground, with a substrate tap under each
+# The input capacitors sit against the dummies, so the taps go below the row.
+foreach x [list $dummy_left $dummy_right] {
     rect metal1 [expr {$x - 0.975}] [expr {$pair_y - 1.26}] [expr {$x + 0.975}] [expr {$pair_y + 1.25}]
-    box values $tap 26.0 [expr {$tap + 1.0}] 30.0
+    box values [expr {$x - 0.5}] 17.2 [expr {$x + 0.5}] 20.2
     sg13g2::subconn_draw
-    rect metal1 [expr {min($x, $tap)}] 27.6 [expr {max($x, $tap + 0.5)}] 28.4
+    rect metal1 [expr {$x - 0.25}] 18.0 [expr {$x + 0.25}] [expr {$pair_y - 1.0}]
     stack $x $pair_y 2 4
     rect metal4 [expr {$x - 0.5}] 0.6 [expr {$x + 0.5}] [expr {$pair_y + 0.35}]
     stack $x 0.9 2 4
@@ -159,12 +167,12 @@ foreach {x track} {71.3 35.0 83.3 33.5} {
 }
 
 # Place the LO input capacitors and tab their bottom plates down to the base tracks
-place cap_cmim xcin_p 40.0 $pair_y w 15 l 15
-place cap_cmim xcin_n 114.6 $pair_y w 15 l 15
-rect metal5 48.0 21.4 49.6 22.6
-stack 49.0 22.0 3 5
-rect metal5 105.0 22.9 106.6 24.1
-stack 105.6 23.5 3 5
+place cap_cmim xcin_p 37.0 $pair_y w 15 l 15
+place cap_cmim xcin_n 117.6 $pair_y w 15 l 15
+rect metal5 45.0 21.4 46.6 22.6
+stack 46.0 22.0 3 5
+rect metal5 108.0 22.9 109.6 24.1
+stack 108.6 23.5 3 5
 
 # Draw the base resistors as three straight segments a side
 # The schematic lists the same segments, each shortened for the 18 ohm of end
@@ -219,9 +227,11 @@ set vbias_top [expr {$bank_y + [lindex $lengths end] + 0.4}]
 # Place the multiplier under the chain
 npn 95.5 39.0
 
-# Ground the ptat end at the right dummy
-rect metal1 89.25 27.6 89.75 46.25
-rect metal1 89.25 27.6 [expr {$dummy_right}] 28.4
+# Ground the ptat end at the right dummy, over the multiplier and down on Metal2
+rect metal1 89.25 44.25 89.75 46.25
+rect metal1 89.25 44.25 [expr {$dummy_right + 0.3}] 44.75
+stack $dummy_right 44.5 1 2
+rect metal2 [expr {$dummy_right - 0.3}] $pair_y [expr {$dummy_right + 0.3}] 44.5
 
 # Join lo_me to the emitter
 stack 92.4 46.0 1 2
@@ -312,8 +322,8 @@ rect metal4 0.7 0.6 1.3 21.1
 stack 1.0 0.9 2 4
 
 # Label the ports in subcircuit order
-pin lo_p_in metal6 40.0 $pair_y
-pin lo_n_in metal6 114.6 $pair_y
+pin lo_p_in metal6 37.0 $pair_y
+pin lo_n_in metal6 117.6 $pair_y
 pin lo_p metal3 $pair_x 33.5
 pin lo_n metal3 $pair_x 35.0
 pin peak_p metal1 83.3 93.7
