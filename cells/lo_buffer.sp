@@ -17,17 +17,25 @@ xrbase_n_3 base_n_2 vbias gnd rsil w=0.5u l=47.24u ; as xrbase_p_1
 
 * switching pair
 * Every HBT is the kit's fixed npn13G2 cell (emitter 0.07 x 0.9 um), repeated for larger devices.
-* Four unit cells a side, common-centroid in one row. With two cells a side each ran at
-* 0.75 mA, near the peak-fT density, where an area mismatch moved the edge timing enough
-* to put a -30 dBc second harmonic on the LO and the 2LO - RF image over its limit.
-xq9_1 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; four unit cells a side, 0.375 mA each when fully on
+* Eight unit cells a side, common-centroid in two rows. The pair's offset sets the LO's
+* second harmonic at the quad bases, and the 2LO - RF image follows it dB for dB: with two
+* cells a side one mismatch sample put the image at -29 dBc.
+xq9_1 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; eight unit cells a side, 0.19 mA each when fully on
 xq9_2 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
 xq9_3 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
 xq9_4 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
+xq9_5 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
+xq9_6 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
+xq9_7 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
+xq9_8 lo_n base_p emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
 xq10_1 lo_p base_n emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
 xq10_2 lo_p base_n emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
 xq10_3 lo_p base_n emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
 xq10_4 lo_p base_n emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
+xq10_5 lo_p base_n emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
+xq10_6 lo_p base_n emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
+xq10_7 lo_p base_n emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
+xq10_8 lo_p base_n emit gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq9_1
 
 * loads
 xrload_p lo_p peak_p gnd rsil w=4u l=56u ; 100 ohm, 0.38 V peak differential at the quad bases at tt

@@ -108,51 +108,90 @@ rect metal2 11.45 14.8 11.95 16.6
 stack 11.7 16.3 1 2
 rect metal2 1.2 14.8 1.8 114.4
 
-# Place the switching pair as dummy A B B A A B B A dummy
+# Place the switching pair in two rows, dummy A B B A A B B A dummy over dummy B A A B B A A B dummy
 # A is xq9 (base_p, lo_n) and B is xq10 (base_n, lo_p).
 puts "placing the switching pair"
 set pair_x 77.3
 set pair_y 28.0
+set low_y [expr {$pair_y - 6.71}]
 set columns {}
 for {set i 0} {$i < 10} {incr i} {
     lappend columns [expr {$pair_x + ($i - 4.5) * 6.3}]
 }
 set dummy_left [lindex $columns 0]
 set dummy_right [lindex $columns end]
-set a_columns [lmap i {1 4 5 8} {lindex $columns $i}]
-set b_columns [lmap i {2 3 6 7} {lindex $columns $i}]
-set a_left [lindex $a_columns 0]
-set a_right [lindex $a_columns end]
-foreach x $columns {
-    npn $x $pair_y
+set upper_a {1 4 5 8}
+set lower_a {2 3 6 7}
+foreach y [list $pair_y $low_y] {
+    foreach x $columns {
+        npn $x $y
+    }
 }
 
-# Tie emitters together and down to the tail drains
-rect metal2 [expr {$a_left - 0.9}] [expr {$pair_y - 0.6}] [expr {$a_right + 0.9}] [expr {$pair_y + 0.6}]
-rect metal2 [expr {$pair_x - 0.5}] 14.8 [expr {$pair_x + 0.5}] $pair_y
+# Tie the emitters of each row on a Metal2 bus and both buses down to the tail drains
+# The riser is narrow so that it clears the lower row's base vias beside the centre line.
+set first [lindex $columns 1]
+set last [lindex $columns 8]
+rect metal2 [expr {$first - 0.9}] [expr {$pair_y - 0.4}] [expr {$last + 0.9}] [expr {$pair_y + 0.4}]
+rect metal2 [expr {$first - 0.9}] [expr {$low_y - 0.3}] [expr {$last + 0.9}] [expr {$low_y + 0.3}]
+rect metal2 [expr {$pair_x - 0.45}] 14.8 [expr {$pair_x + 0.05}] [expr {$pair_y - 0.3}]
 
-# Take bases and collectors to mirrored Metal3 tracks
-foreach x [concat $a_columns $b_columns] {
-    set base [expr {$x in $a_columns ? 22.0 : 23.5}]
-    set collector [expr {$x in $a_columns ? 35.0 : 33.5}]
-    rect metal1 [expr {$x - 0.25}] [expr {$base - 0.35}] [expr {$x + 0.25}] [expr {$pair_y - 1.02}]
-    stack $x $base 1 3
+# Take bases to the base tracks and collectors to the collector tracks
+# Upper-row bases drop on Metal4 1.55 um left of their column, lower-row bases on Metal2
+# 2.5 um left, and lower-row collectors rise on Metal4 1.55 um right, past the upper row.
+set base_track {a 18.3 b 19.3}
+set collector_track {a 35.0 b 33.5}
+for {set i 1} {$i <= 8} {incr i} {
+    set x [lindex $columns $i]
+    set upper [expr {$i in $upper_a ? "a" : "b"}]
+    set lower [expr {$i in $lower_a ? "a" : "b"}]
+
+    set bx [expr {$x - 1.55}]
+    set by [expr {$pair_y - 1.14}]
+    rect metal1 [expr {$bx - 0.35}] [expr {$pair_y - 1.26}] [expr {$x - 0.9}] [expr {$pair_y - 1.02}]
+    stack $bx $by 1 4
+    rect metal4 [expr {$bx - 0.15}] [expr {[dict get $base_track $upper] - 0.15}] [expr {$bx + 0.15}] $by
+    rect via3 [expr {$bx - 0.1}] [expr {[dict get $base_track $upper] - 0.1}] [expr {$bx + 0.1}] [expr {[dict get $base_track $upper] + 0.1}]
+    rect metal4 [expr {$bx - 0.2}] [expr {[dict get $base_track $upper] - 0.2}] [expr {$bx + 0.2}] [expr {[dict get $base_track $upper] + 0.2}]
+
+    set collector [dict get $collector_track $upper]
     rect metal1 [expr {$x - 0.25}] [expr {$pair_y + 1.01}] [expr {$x + 0.25}] [expr {$collector + 0.35}]
     stack $x $collector 1 3
-}
-# Draw each base track and each collector track the same length
-rect metal3 27.7 21.75 103.0 22.25
-rect metal3 51.6 23.25 126.9 23.75
-rect metal3 54.9 33.25 99.7 33.75
-rect metal3 54.9 34.75 99.7 35.25
 
-# Short the dummies to ground, with a substrate tap under each
-# The input capacitors sit against the dummies, so the taps go below the row.
+    set bx [expr {$x - 2.5}]
+    set by [expr {$low_y - 1.14}]
+    set track [dict get $base_track $lower]
+    rect metal1 [expr {$bx - 0.15}] [expr {$low_y - 1.26}] [expr {$x - 0.9}] [expr {$low_y - 1.02}]
+    rect via1 [expr {$bx - 0.1}] [expr {$by - 0.1}] [expr {$bx + 0.1}] [expr {$by + 0.1}]
+    rect metal1 [expr {$bx - 0.15}] [expr {$by - 0.2}] [expr {$bx + 0.15}] [expr {$by + 0.2}]
+    rect metal2 [expr {$bx - 0.15}] [expr {$track - 0.2}] [expr {$bx + 0.15}] [expr {$by + 0.2}]
+    rect via2 [expr {$bx - 0.1}] [expr {$track - 0.1}] [expr {$bx + 0.1}] [expr {$track + 0.1}]
+
+    set cx [expr {$x + 1.55}]
+    set cy [expr {$low_y + 1.13}]
+    set collector [dict get $collector_track $lower]
+    rect metal1 [expr {$x + 0.9}] [expr {$low_y + 1.01}] [expr {$cx + 0.35}] [expr {$low_y + 1.25}]
+    stack $cx $cy 1 4
+    rect metal4 [expr {$cx - 0.15}] $cy [expr {$cx + 0.15}] [expr {$collector + 0.2}]
+    rect via3 [expr {$cx - 0.1}] [expr {$collector - 0.1}] [expr {$cx + 0.1}] [expr {$collector + 0.1}]
+    rect metal4 [expr {$cx - 0.2}] [expr {$collector - 0.2}] [expr {$cx + 0.2}] [expr {$collector + 0.2}]
+}
+
+# Draw each base track and each collector track the same length
+rect metal3 27.7 18.05 103.0 18.55
+rect metal3 51.6 19.05 126.9 19.55
+rect metal3 53.3 33.25 101.3 33.75
+rect metal3 53.3 34.75 101.3 35.25
+
+# Short the dummies to ground, with a substrate tap over each column of dummies
 foreach x [list $dummy_left $dummy_right] {
-    rect metal1 [expr {$x - 0.975}] [expr {$pair_y - 1.26}] [expr {$x + 0.975}] [expr {$pair_y + 1.25}]
-    box values [expr {$x - 0.5}] 17.2 [expr {$x + 0.5}] 20.2
+    foreach y [list $pair_y $low_y] {
+        rect metal1 [expr {$x - 0.975}] [expr {$y - 1.26}] [expr {$x + 0.975}] [expr {$y + 1.25}]
+    }
+    rect metal1 [expr {$x - 0.25}] [expr {$low_y + 1.0}] [expr {$x + 0.25}] [expr {$pair_y - 1.0}]
+    box values [expr {$x - 0.5}] 32.0 [expr {$x + 0.5}] 33.2
     sg13g2::subconn_draw
-    rect metal1 [expr {$x - 0.25}] 18.0 [expr {$x + 0.25}] [expr {$pair_y - 1.0}]
+    rect metal1 [expr {$x - 0.25}] [expr {$pair_y + 1.0}] [expr {$x + 0.25}] 32.6
     stack $x $pair_y 2 4
     rect metal4 [expr {$x - 0.5}] 0.6 [expr {$x + 0.5}] [expr {$pair_y + 0.35}]
     stack $x 0.9 2 4
@@ -169,17 +208,17 @@ foreach {x track} {71.3 35.0 83.3 33.5} {
 # Place the LO input capacitors and tab their bottom plates down to the base tracks
 place cap_cmim xcin_p 37.0 $pair_y w 15 l 15
 place cap_cmim xcin_n 117.6 $pair_y w 15 l 15
-rect metal5 45.0 21.4 46.6 22.6
-stack 46.0 22.0 3 5
-rect metal5 108.0 22.9 109.6 24.1
-stack 108.6 23.5 3 5
+rect metal5 45.0 17.7 46.6 20.5
+stack 46.0 18.3 3 5
+rect metal5 108.0 18.7 109.6 20.5
+stack 108.6 19.3 3 5
 
 # Draw the base resistors as three straight segments a side
 # The schematic lists the same segments, each shortened for the 18 ohm of end
 # resistance that a joint adds.
 set segment 47.24
 set top [expr {$segment + 0.4}]
-foreach {side start step bottom} {p 28.0 -1.5 22.0 n 126.6 1.5 23.5} {
+foreach {side start step bottom} {p 28.0 -1.5 18.3 n 126.6 1.5 19.3} {
     for {set k 0} {$k < 3} {incr k} {
         set x [expr {$start + $k * $step}]
         place rsil xrbase_${side}_[expr {$k + 1}] $x [expr {$bottom + $top / 2}] {*}$thin l $segment
