@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIG := signoff/furlrx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := chain chain_p1db chain_supply lna_sp lna_noise lna_kick cascade_noise startup
+BENCHES := chain chain_p1db chain_supply lna_sp lna_noise lna_supply lna_kick cascade_noise startup
 DRAWN := mixer lo_buffer
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

@@ -37,7 +37,10 @@ iinject xdut.mix_if_n xdut.mix_if_p dc 0 ac 0
 btemper celsius 0 v=temper
 
 * ngspice's KLU solver, which the chain decks use, does not run .noise
-.option method=gear reltol=1e-4
+* Bound gmin stepping to ten fixed steps. Its dynamic form ran for over ten minutes at ff_cold
+* with the extracted mixer, and a failed attempt now falls back to source stepping and then
+* ngspice's transient operating point, which the operating-point check still judges.
+.option method=gear reltol=1e-4 gminsteps=10
 
 .control
 * confirm the operating point against a power-up transient, RF and LO off

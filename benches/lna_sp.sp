@@ -1,4 +1,4 @@
-furlrx lna_sp: S-parameters, input match, cascode node, Q1 bias and supply step
+furlrx lna_sp: S-parameters, input match, cascode node and Q1 bias
 .include cells/passives.sp
 .include cells/furlrx.sp
 
@@ -12,8 +12,7 @@ xfold_sp fold_p_sp fold_n_sp vcc 0 fold_coils
 vport1 rf_in_sp 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out_sp 0 dc 0 ac 1 portnum 2 z0 50
 
-* copy loaded by the mixer alone, for S11, the cascode node, the bias point and the supply step
-* This copy has a supply of its own, so that the step moves the LNA alone.
+* copy loaded by the mixer alone, for S11, the cascode node and the bias point
 xbias vcc 0 ib ibmix iblo ibif bias
 xdut rf_in rf_out vcc_lna 0 ib lna
 xbal rf_out rf_p vb_gm rf_n 0 rf_balun
@@ -51,8 +50,6 @@ let cbeo_q2 = 8.00e-16*(10*0.25)^0.975
 let cpi_q2 = @q.xdut.xq2.qnpn13g2[cbe]+@q.xdut.xq2.qnpn13g2[cbex]+cbeo_q2
 let lb_cpi = (2*pi*24e9)^2*@l.xdut.xlb.lcoil[inductance]*cpi_q2
 let q1_vce_v = v(xdut.cascode)
-let lowered = v(vcc) - 0.05
-set lowered_v = $&lowered
 echo "q1_ma = $&q1_ma"
 echo "q1_vce_v = $&q1_vce_v"
 echo "lb_cpi = $&lb_cpi"
@@ -74,25 +71,5 @@ alter @iemitter[acmag] = 1
 ac dec 100 1e9 50e9
 let ze_real = real(v(xdut.cascode))
 meas ac ze_min_ohm min ze_real
-
-* gain into the gm bases at 24 GHz, at vdd and with the LNA alone 50 mV lower
-* Both operating points are solved again at a tighter tolerance, because the default one
-* leaves errors of a few tenths of a percent in Q1's current, as large as the effect itself.
-alter @iemitter[acmag] = 0
-alter @vsource[acmag] = 2
-option reltol=1e-4
-op
-ac lin 1 24e9 24e9
-let nominal_db = db(v(rf_p) - v(rf_n))
-let nominal_deg = 180/pi*cph(v(rf_p) - v(rf_n))
-set nominal_db = $&nominal_db
-set nominal_deg = $&nominal_deg
-alter vlna dc = $lowered_v
-op
-ac lin 1 24e9 24e9
-let supply_step_db = db(v(rf_p) - v(rf_n)) - $nominal_db
-let supply_step_deg = 180/pi*cph(v(rf_p) - v(rf_n)) - $nominal_deg
-echo "supply_step_db = $&supply_step_db"
-echo "supply_step_deg = $&supply_step_deg"
 .endc
 .end

@@ -335,11 +335,85 @@ Every row is met at the crossings that ran. ``lna_sp`` at ss_bcs_cold stopped wi
 The drawn core
 --------------
 
-The mixer (627 by 113 um) and the LO buffer (140 by 117 um) pass DRC with no error and match LVS in their own configurations, where each block's power is taken on its extraction at tt: 4.99 mW for the LO buffer against 7.5 mW, and 6.72 mW for the mixer (``signoff run signoff/furlrx_mixer.toml`` and ``furlrx_lo_buffer.toml``). The LO buffer adds about 4.7 fF on each LO output, 13 fF on each base and 242 fF on the tail node.
+The mixer (627 by 113 um) and the LO buffer pass DRC with no error and match LVS in their own configurations, where each block's power is taken on its extraction at tt (``signoff run signoff/furlrx_mixer.toml`` and ``furlrx_lo_buffer.toml``). Every bench of ``signoff/furlrx.toml`` simulates the C-only extraction of both cells (``make extract``), with the LNA, IF buffer and bias as schematics.
 
-Magic writes every MOS finger as a device of its own, 283 in the mixer and 168 in the LO buffer, and the chain ran about 30 times slower on that netlist. ``make extract`` merges each device's fingers back into one device with its finger count (``layout/merge_fingers.py``), which leaves the chain about 7 times slower than on the schematic (a 10 ns transient in about 3 minutes). The sign-off's chain rows therefore still run on the schematic, and ``make extracted`` runs the chain benches on the extraction of both cells.
+Magic writes every MOS finger as a device of its own, 283 in the mixer and 168 in the LO buffer, and the chain ran about 30 times slower on that netlist. ``make extract`` merges each device's fingers back into one device with its finger count (``layout/merge_fingers.py``). The chain was still about 5 times slower than on the schematic, with the same time points and Newton iterations, because ngspice's default sparse solver spent 23 of 34 s of a 2 ns run factoring the matrix that the extraction's coupling capacitors fill in. The chain decks select ngspice's KLU solver, which takes a 2 ns run at tt from 33.8 s to 7.7 s and gives the same figures to every printed digit (``chain`` at tt, extracted, 14.4857 dB, -51.4288 dBc and 25.6179 mW with either solver). KLU does not run ``.noise``, so ``cascade_noise``, ``lna_noise`` and ``lna_sp`` keep the default solver.
 
-The chain at tt on the extraction (``signoff sim signoff/furlrx.toml chain --corner tt`` with both cells extracted, run ``work/me/chainx_tt``) gives 14.49 dB of conversion gain, 0.90 dB of compression at -25 dBm, -51.4 dBc of image, 25.6 mW and at most 1.31 V of Vce. The gain is 1.6 dB above the schematic's 12.89 dB. The stage table splits it as 21.74 dB for the LNA to the gm bases (18.2 dB on the schematic), -1.40 dB for the mixer (+0.50 dB) and -2.84 dB for the IF buffer, so the extraction retunes the double-tuned LNA and RF balun through the capacitance at the gm bases, which was estimated at 8 fF a side. The compression is 0.1 dB inside its limit, and the image is set by the layout's imbalance. The supply step on the extraction and the other corners were still running when these notes were written and are not recorded. The RF balun and the estimated wire loads at the gm bases must be tuned again against the extraction before the drawn core is signed off.
+Magic also writes the body of each rsil segment as a net of its own with no DC path, tied to ground by 1e15 ohm (68 in the mixer, 31 in the LO buffer). The kit's rsil model already holds the body's capacitance. These nets hold whatever charge coupling leaves on them, so the operating-point check leaves them out. With them in, it read 58 mV of drift on one of them at tt.
+
+Routes and matching
+~~~~~~~~~~~~~~~~~~~
+
+Each differential pair of the mixer runs on two adjacent Metal3 levels of its channel. At first the p net held the lower level and the n net the upper one over their whole spans, so the two saw different neighbours. The IF, quad emitter and quad base pairs now cross at the quad's centre line, so each pair's routes mirror about it, apart from the 1.4 um crossing itself. The right LO coupling capacitor sat 0.4 um off the mirror of the left one and has been moved. The extracted capacitance of each pair (C only, ``make extract``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before, p / n (fF)
+     - After, p / n (fF)
+   * - lo
+     - 3.71 / 3.77
+     - 3.71 / 3.77
+   * - if
+     - 13.75 / 14.88
+     - 14.79 / 14.89
+   * - base
+     - 22.11 / 22.76
+     - 22.57 / 22.83
+   * - quad
+     - 56.06 / 58.74
+     - 57.00 / 59.68
+
+Two asymmetries remain. Both fold capacitors sit left of the quad, so quad_n runs further to its sink than quad_p, and the fold pair reads 29.45 / 34.35 fF. Mirroring the fold capacitors would add about 150 um of route and 15 fF to the tuned fold_n node, so they stay. In the ABBA-over-BAAB quad, base_p reaches the outer cells of the first row and the inner cells of the second, and base_n the reverse, which gives 3.56 fF from base_p to quad_n against 1.94 fF from base_n to quad_p. The mirrored mixer alone moved the extracted image without mismatch from -51.4 to -55.4 dBc.
+
+Image rejection under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 2LO - RF image under mismatch is set by the LO buffer's switching pair. An offset between the pair's sides puts a differential second harmonic (32 GHz) on the LO at the quad bases, and the quad mixes that harmonic with RF onto the 8 GHz IF. On the schematic at tt, a 2.48 mV offset on one side of the pair gives a second harmonic of -44.6 dBc at the quad bases and an image of -44.8 dBc, so the image follows the harmonic dB for dB. With two unit cells a side, each cell ran near its peak-fT density, where area mismatch moves the edges more than its Vbe offset alone would. In the schematic's second sample the LO buffer's output sat 22.8 mV off balance and the image read -29.0 dBc.
+
+The source was found by giving chosen devices their nominal values in that sample (schematic). Each such device kept a grounded twin that takes its random draw, because ``mm_ok=0`` alone shifts every later device's draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices made nominal
+     - Image (dBc)
+   * - none
+     - -29.0
+   * - every mixer and LO buffer device
+     - -110.1
+   * - the LO buffer pair
+     - -40.5
+   * - the quad
+     - -31.8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - LO buffer pair
+     - Worst of 8 samples, schematic (dBc)
+     - Worst of 8 samples, extraction (dBc)
+   * - before
+     - two cells a side
+     - -29.0
+     - -35.3
+   * - 1
+     - four cells a side, dummy ABBAABBA dummy
+     - -34.7
+     - -36.7
+   * - 2
+     - eight cells a side, two common-centroid rows
+     - -38.7
+     - -37.3
+
+Each design draws its own samples, because the device count changes the draws. After the second attempt the quad sets the worst extracted sample, which reads -58.5 dBc with the quad nominal and -38.2 dBc with the LO pair nominal. A static 2.6 mV offset on one quad device gives only -52.9 dBc (schematic), so the quad's area mismatch acts mostly through its switching dynamics. Four cells a quad device gave -43.1 dBc on the schematic at 12.9 dB of gain and was not adopted, because the drawn quad and its centroid check hold two cells a device. A 72 fF capacitor across the LO buffer inputs, which resonates the LO balun, raised the pair's input swing from 244 to 336 mV but gained only 1.6 dB of image at a fixed offset, and was not adopted either.
+
+RF tuning on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gm bases carry about 26 fF a side of wiring inside the drawn mixer, against the 8 fF a side that the schematic's wire estimate held. An AC sweep from the source to the gm bases at tt (RF and LO sources off) peaks near 27 GHz on the schematic and at 24.0 GHz on the extraction, where it is 16.0 dB (from the source EMF), flat within 0.4 dB over 23.5 to 24.5 GHz. The extraction therefore centres the double-tuned LNA and RF balun on the band, and the balun needs no change. The higher gain left the chain with 0.96 dB of compression at -25 dBm at ss_cold (``chain_p1db``, extracted, 93 ohm tank load), 0.04 dB inside its limit. The LNA's tank load went from 93 to 78 ohm, which lowers the gain into the gm bases by 1.2 dB and gives 0.75 dB at ss_cold and 0.67 dB at tt, with 9.0 dB of conversion gain left at ss_hot.
 
 Run time
 --------
@@ -427,6 +501,9 @@ Whole chain
 * The first chain runs at ss_cold reached their operating point only through ngspice's transient fallback. The chain's measurement refuses a run whose PTAT core node sits under 20 mV, so a core left off by the fallback cannot pass as a result. The runs so far all had the core on.
 * The start-up bench first stopped at the end of each ramp and read at most 1.437 V. Run on for twice the ramp plus 500 ns, it shows the blocks settling after the supply: at ff_cold the quad sinks pull the quad emitters to ground about 45 ns after a 100 ns ramp while the quad bases are still rising, so the quad carries 1.578 V, and at ff_hot an IF follower reaches 1.572 V about 260 ns after the ramp. Both are fixed by bringing the bases up before the sinks (mixer and IF buffer above).
 * ngspice's ``vecmax(a, b)`` forms a complex number, so the first start-up bench read Vce too low. Vce is now taken by one script over every npn13G2 of the flattened netlist, in every transient.
+
+* With the extracted core, the chain's DC operating point failed at ff_cold with either solver: Newton's method, gmin stepping and source stepping all failed, and the transient fallback stopped with "timestep too small" and a NaN on an HBT thermal node. The same failure had stopped chain_supply at ss_cold on the schematic. Every chain transient now starts from a 4 us transient from zero at a 1 ns step (ngspice's ``optran 0 0 0 1n 4u 0``), which also takes the bias core through its own start-up. That start was tried first in ``lna_sp`` too, where ngspice then crashed (exit -11) in its ``sp`` analysis at tt, and in ``cascade_noise``, whose frozen-quad noise run then read 1.0 dB of gain at ff_hot against 15.5 dB from the transients. The small-signal benches therefore keep Newton's point, with gmin stepping bounded to ten fixed steps, because its dynamic form ran for over ten minutes at ff_cold without result. A failed attempt falls back to source stepping and then to ngspice's own transient operating point, and the operating-point check judges the result.
+* Removing the rsil bodies' floating nets from the extracted netlist did not help the DC solution at ff_cold, so they stay, and only the operating-point check leaves them out.
 
 Cascaded noise estimate
 ~~~~~~~~~~~~~~~~~~~~~~~

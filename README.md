@@ -78,7 +78,7 @@ Set up and run the whole sign-off:
 
 ## Layout
 
-The mixer (627 by 113 um) and the LO buffer (140 by 117 um) are drawn with Magic Tcl from the kit's generators for hv MOS, rsil and cap_cmim, and the kit's npn13G2 cell. The quad is placed ABBA over BAAB with a dummy at each end of both rows, and the gm pair's twenty cells are interdigitated. The LO switching pair sits as dummy, A, B, B, A, dummy. Long rsil resistors are straight segments in series. `layout/centroid.py` reads the drawn mixer and checks that the quad's two sides, and the gm pair's, share one centroid within 0.063 um.
+The mixer (627 by 113 um) and the LO buffer (140 by 117 um) are drawn with Magic Tcl from the kit's generators for hv MOS, rsil and cap_cmim, and the kit's npn13G2 cell. The quad is placed ABBA over BAAB with a dummy at each end of both rows, and the gm pair's twenty cells are interdigitated. The LO switching pair is eight unit cells a side in two common-centroid rows, because its offset sets the LO's second harmonic at the quad and the 2LO - RF image follows it. The IF, quad emitter and quad base routes cross at the quad's centre line, so each pair's routes mirror about it. Long rsil resistors are straight segments in series. `layout/centroid.py` reads the drawn mixer and checks that the quad's two sides, and the gm pair's, share one centroid within 0.063 um.
 
 ![mixer](doc/layout_mixer.png)
 
@@ -93,6 +93,7 @@ The mixer (627 by 113 um) and the LO buffer (140 by 117 um) are drawn with Magic
 | chain_supply | gain_shift_db, phase_shift_deg, ghost_dbc | whole chain at the corner's supply and 50 mV below |
 | lna_sp | s11_max_db, k_min, delta_max, lb_cpi, ze_min_ohm, q1_ma | LNA S-parameters with the balun and mixer as load, K and delta by scikit-rf |
 | lna_noise | nf_db | .noise from 23.5 to 24.5 GHz, 290 K source |
+| lna_supply | supply_step_db, supply_step_deg | the LNA's gain and phase into the gm bases for a 50 mV step of its own supply, outside the sign-off |
 | lna_kick | kick_decay_ratio | a bias kick with no RF, ringing must decay |
 | startup | core_ua, vce_max_v, core_settle_pct | supply ramps of 100 ns, 10 us and 1 ms from discharged nodes, each run on 3 us past its end, also at 1.58 V with every process |
 | cascade_noise | nf_estimate_db | band by band from .noise with the quad frozen, over the transient conversion gain, an estimate |
