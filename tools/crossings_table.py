@@ -5,20 +5,29 @@ import re
 import sys
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
-ROW_LINE = re.compile(r"^row (\w+), (met|missed) on the (schematic|extraction|extracted layout): (.*)$")
+RUN_LINE = re.compile(r"^(\w+) (\w+): (.+)$")
+ROW_LINE = re.compile(r"^row (\w+), (met|missed|not measured)(?: on the (schematic|extraction|extracted layout))?: (.*)$")
 
 # figures of each block's shortest bench that the table shows
 COLUMNS = {
-    "lna_sp": ("s11_max_db", "k_min", "ze_min_ohm", "q1_ma"),
-    "chain": ("cg_db", "image_dbc", "vce_max_v", "core_ua"),
+    "lna_sp": ("s11_max_db", "k_min", "delta_max", "ze_min_ohm", "q1_ma", "op_drift_mv"),
+    "chain": ("cg_db", "image_dbc", "power_mw", "vce_max_v", "core_ua"),
     "startup": ("vce_max_v", "core_ua"),
 }
 
+FAILED = "failed"
+
 
 def read_log(path):
-    """({(bench, corner): {figure: value}}, [missed rows]) from a signoff sim log."""
+    """Figures, failed runs and rows not met, from the log of a signoff sim run.
+
+    Returns ({(bench, corner): {figure: value}}, {(bench, corner): message}, [rows missed],
+    [rows not measured]).
+    """
     figures = {}
+    failures = {}
     missed = []
+    unmeasured = []
     with open(path) as handle:
         for line in handle:
             line = line.strip()
@@ -32,14 +41,32 @@ def read_log(path):
                 figures[(bench, corner)] = values
                 continue
             found = ROW_LINE.match(line)
-            if found and found.group(2) == "missed":
-                missed.append(f"{found.group(1)}: {found.group(4)}")
-    if not figures:
+            if found:
+                if found.group(2) == "missed":
+                    missed.append(f"{found.group(1)}: {found.group(4)}")
+                elif found.group(2) == "not measured":
+                    unmeasured.append(f"{found.group(1)}: {found.group(4)}")
+                continue
+            found = RUN_LINE.match(line)
+            if found and found.group(1) in COLUMNS:
+                failures[(found.group(1), found.group(2))] = found.group(3)
+    if not figures and not failures:
         raise ValueError(f"{path}: no bench figures found")
-    return figures, missed
+    return figures, failures, missed, unmeasured
 
 
-def table(figures, corners):
+def cell(figures, failures, bench, corner, name):
+    if (bench, corner) in failures:
+        return FAILED
+    if (bench, corner) not in figures:
+        raise KeyError(f"no {bench} run at {corner} in the log")
+    values = figures[(bench, corner)]
+    if name not in values:
+        return "not printed"
+    return f"{values[name]:.4g}"
+
+
+def table(figures, failures, corners):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Figure"]
     lines += [f"     - {corner}" for corner in corners]
     for bench, names in COLUMNS.items():
@@ -47,12 +74,7 @@ def table(figures, corners):
             lines.append(f"   * - {bench}")
             lines.append(f"     - {name}")
             for corner in corners:
-                if (bench, corner) not in figures:
-                    raise KeyError(f"no {bench} run at {corner} in the log")
-                values = figures[(bench, corner)]
-                if name not in values:
-                    raise KeyError(f"{bench} at {corner} printed no {name}")
-                lines.append(f"     - {values[name]:.4g}")
+                lines.append(f"     - {cell(figures, failures, bench, corner, name)}")
     return "\n".join(lines)
 
 
@@ -63,13 +85,29 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     print(f"reading {arguments.log}", file=sys.stderr)
-    figures, missed = read_log(arguments.log)
-    print(table(figures, arguments.corners))
+    figures, failures, missed, unmeasured = read_log(arguments.log)
+    text = table(figures, failures, arguments.corners)
+    print(text)
+
+    # list what failed, and fail with it
     print()
     print("Rows missed at the crossings:" if missed else "No row was missed at the crossings.")
     for line in missed:
         print(f"  {line}")
-    return 0
+    if unmeasured:
+        print("Rows not measured at the crossings:")
+        for line in unmeasured:
+            print(f"  {line}")
+    asked = [(bench, corner) for bench in COLUMNS for corner in arguments.corners]
+    crashed = [key for key in asked if key in failures]
+    if crashed:
+        print("Runs that failed:")
+        for bench, corner in crashed:
+            print(f"  {bench} at {corner}: {failures[(bench, corner)]}")
+    silent = "not printed" in text
+    if silent:
+        print("Some runs did not print every figure of the table (marked not printed).")
+    return 1 if crashed or silent else 0
 
 
 if __name__ == "__main__":
