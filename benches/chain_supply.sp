@@ -20,8 +20,9 @@ foreach step 0 0.05
     * Newton, gmin and source stepping find the DC point of the whole chain only by chance (at ss_cold
     * they failed at 1.38 V and 1.40 V and passed at 1.39 V), and a failed attempt leaves NaN in an
     * HBT thermal node, which KLU cannot factor. A 4 us start from zero with every source on ends within
-    * 0.1 uV of the DC solution, and takes the bias core through its own start-up. Reset clears optran.
-    optran 0 0 0 1n 4u 0
+    * 0.2 uV of the DC solution and takes the bias core through its own start-up. Steps of 1 ns failed
+    * at ss_hot on the lowered supply and 0.5 ns passed, so 0.2 ns is used. Reset clears optran.
+    optran 0 0 0 0.2n 4u 0
     tran 0.5p 10n 0 0.5p
     write chain_{$tag}_p{$phase}.raw
   end
