@@ -31,6 +31,11 @@ vcc vcc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vlna vcc_lna 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 .control
+* solve every operating point by a transient from a cold start
+* Newton and stepping fail here at -40 C, and ngspice's own fallback transient of 1 us left the
+* mixer load 3 mV short of its settled value at ss_bcs_cold. 4 us ends within a microvolt.
+optran 0 0 0 1n 4u 0
+
 * confirm the operating point against a power-up transient
 op
 write op.raw
@@ -87,7 +92,9 @@ let nominal_db = db(v(rf_p) - v(rf_n))
 let nominal_deg = 180/pi*cph(v(rf_p) - v(rf_n))
 set nominal_db = $&nominal_db
 set nominal_deg = $&nominal_deg
+* The transient operating point takes each source's value at time zero, so the PWL moves too.
 alter vlna dc = $lowered_v
+alter @vlna[pwl] = [ 0 $lowered_v 1 $lowered_v ]
 op
 ac lin 1 24e9 24e9
 let supply_step_db = db(v(rf_p) - v(rf_n)) - $nominal_db
