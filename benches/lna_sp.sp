@@ -36,20 +36,11 @@ vlna vcc_lna 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 * mixer load 3 mV short of its settled value at ss_bcs_cold. 4 us ends within a microvolt.
 optran 0 0 0 1n 4u 0
 
-* confirm the operating point against a power-up transient
+* bias point, kept for the operating-point check
 op
 write op.raw
 let supply = v(vcc)
 set supply_v = $&supply
-alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
-alter @vlna[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
-tran 1n 2.6u 0 2n uic
-write settle.raw
-alter @vcc[pwl] = [ 0 $supply_v 1 $supply_v ]
-alter @vlna[pwl] = [ 0 $supply_v 1 $supply_v ]
-
-* bias point
-op
 let q1_ma = 1e3*(@q.xdut.xq1a.qnpn13g2[ic]+@q.xdut.xq1b.qnpn13g2[ic]+@q.xdut.xq1c.qnpn13g2[ic]+@q.xdut.xq1d.qnpn13g2[ic])
 * cbeo is a model constant that VBIC does not report, 8.00e-16*(Nx*0.25)**0.975 with Nx=10 for Q2
 let cbeo_q2 = 8.00e-16*(10*0.25)^0.975
@@ -101,5 +92,15 @@ let supply_step_db = db(v(rf_p) - v(rf_n)) - $nominal_db
 let supply_step_deg = 180/pi*cph(v(rf_p) - v(rf_n)) - $nominal_deg
 echo "supply_step_db = $&supply_step_db"
 echo "supply_step_deg = $&supply_step_deg"
+
+* confirm the operating point against a power-up transient, run last
+* An operating point solved after this transient made ngspice write into freed memory and
+* crash (exit -11) at ss_bcs_cold, so every operating point comes before it.
+option reltol=1e-3
+alter vlna dc = $supply_v
+alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+alter @vlna[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+tran 1n 2.6u 0 2n uic
+write settle.raw
 .endc
 .end
