@@ -33,8 +33,9 @@ vlna vcc_lna 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 .control
 * solve every operating point by a transient from a cold start
 * Newton and stepping fail here at -40 C, and ngspice's own fallback transient of 1 us left the
-* mixer load 3 mV short of its settled value at ss_bcs_cold. 4 us ends within a microvolt.
-optran 0 0 0 1n 4u 0
+* mixer load 3 mV short of its settled value at ss_bcs_cold. 4 us ends within a microvolt. Steps
+* of 1 ns failed at the hot crossings (ff_hot_low, ff_wcs_hot), as they did for chain_supply at ss_hot.
+optran 0 0 0 0.2n 4u 0
 
 * bias point, kept for the operating-point check
 op
