@@ -1,5 +1,8 @@
 # furlrx build and sign-off
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CORNER ?= tt
 CONFIG := signoff/furlrx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -37,15 +37,17 @@ iinject xdut.mix_if_n xdut.mix_if_p dc 0 ac 0
 btemper celsius 0 v=temper
 
 * ngspice's KLU solver, which the chain decks use, does not run .noise
-* Bound gmin stepping to ten fixed steps. Its dynamic form ran for over ten minutes at ff_cold
-* with the extracted mixer, and a failed attempt now falls back to source stepping and then
-* ngspice's transient operating point, which the operating-point check still judges.
-.option method=gear reltol=1e-4 gminsteps=10
+.option method=gear reltol=1e-4
 
 .control
 * confirm the operating point against a power-up transient, RF and LO off
 alterparam sources_on=0
 reset
+
+* solve the idle chain's operating point by a 4 us transient from zero
+* Dynamic gmin stepping ran for over ten minutes at ff_cold, and ten fixed steps with ngspice's
+* own fallback transient failed at tt.
+optran 0 0 0 0.2n 4u 0
 op
 write op.raw
 let supply = v(vcc)
@@ -65,7 +67,7 @@ foreach phase 0 90
   * With the RF and LO sources in, Newton's method and gmin stepping stalled at ff_cold. The
   * noise runs below keep Newton's point, because after optran the frozen-quad run at ff_hot
   * read 1 dB of gain against 15.5 dB (and lna_sp's sp analysis crashed ngspice at tt).
-  optran 0 0 0 1n 4u 0
+  optran 0 0 0 0.2n 4u 0
   save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat) v(xdut.xmix.base_p) v(xdut.xmix.base_n) v(celsius)
   tran 0.5p 10n 0 0.5p
   write chain_cascade_p{$phase}.raw

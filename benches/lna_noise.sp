@@ -16,16 +16,6 @@ vsource source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0
 
 .control
-* confirm the operating point against a power-up transient
-op
-write op.raw
-let supply = v(vcc)
-set supply_v = $&supply
-alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
-tran 1n 2.6u 0 2n uic
-write settle.raw
-alter @vcc[pwl] = [ 0 $supply_v 1 $supply_v ]
-
 * noise figure
 noise v(rf_p,rf_n) vsource lin 11 23.5e9 24.5e9
 setplot noise1
@@ -33,5 +23,16 @@ let source_psd = 4*1.380649e-23*290*50
 let nf = 10*log10(1+inoise_spectrum^2/source_psd)
 let nf_db = vecmax(nf)
 echo "nf_db = $&nf_db"
+
+* confirm the operating point against a power-up transient, run last
+* An operating point solved after a transient made ngspice write into freed memory and crash
+* (exit -11, found with valgrind at ss_bcs_cold), so the noise run comes before it.
+op
+write op.raw
+let supply = v(vcc)
+set supply_v = $&supply
+alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+tran 1n 2.6u 0 2n uic
+write settle.raw
 .endc
 .end

@@ -30,20 +30,11 @@ vcc vcc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vlna vcc_lna 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 .control
-* confirm the operating point against a power-up transient
+* bias point, kept for the operating-point check
 op
 write op.raw
 let supply = v(vcc)
 set supply_v = $&supply
-alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
-alter @vlna[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
-tran 1n 2.6u 0 2n uic
-write settle.raw
-alter @vcc[pwl] = [ 0 $supply_v 1 $supply_v ]
-alter @vlna[pwl] = [ 0 $supply_v 1 $supply_v ]
-
-* bias point
-op
 let q1_ma = 1e3*(@q.xdut.xq1a.qnpn13g2[ic]+@q.xdut.xq1b.qnpn13g2[ic]+@q.xdut.xq1c.qnpn13g2[ic]+@q.xdut.xq1d.qnpn13g2[ic])
 * cbeo is a model constant that VBIC does not report, 8.00e-16*(Nx*0.25)**0.975 with Nx=10 for Q2
 let cbeo_q2 = 8.00e-16*(10*0.25)^0.975
@@ -71,5 +62,13 @@ alter @iemitter[acmag] = 1
 ac dec 100 1e9 50e9
 let ze_real = real(v(xdut.cascode))
 meas ac ze_min_ohm min ze_real
+
+* confirm the operating point against a power-up transient, run last
+* An operating point solved after a transient made ngspice write into freed memory and crash
+* (exit -11, found with valgrind at ss_bcs_cold), so every operating point comes before it.
+alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+alter @vlna[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+tran 1n 2.6u 0 2n uic
+write settle.raw
 .endc
 .end
