@@ -15,7 +15,7 @@ CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := lna_sp chain startup
 JOBS ?= 4
 
-.PHONY: check test draw extract layout pictures signoff sim crossings settle
+.PHONY: check test draw extract layout pictures signoff sim crossings settle model
 
 check: test extract signoff
 
@@ -78,3 +78,10 @@ settle: extract
 	@mkdir -p build
 	signoff sim $(CONFIG) chain_settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(JOBS) \
 		--out build/settle | tee build/settle.log
+
+# complex-baseband model against the transistor chain at one corner
+model: extract
+	@mkdir -p build
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
+	@cp build/model/spec/model/$(CORNER)/blocks.json build/blocks.json
+	$(PYTHON) -m model.show build/blocks.json

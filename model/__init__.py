@@ -1,0 +1,1 @@
+"""furlrx complex-baseband model"""
