@@ -13,8 +13,8 @@ from measure import chain as chain_measure
 from measure.cascade import device_psd
 from measure.rawfile import read_raw
 from model import params, records
-from model.blocks import (Block, SOURCE_OHM, cubic_from_levels, dbm_of_emf, emf_of_dbm, gain_db,
-                          iip3_amplitude, p1db_amplitude, phase_deg, slope_from_step)
+from model.blocks import (Block, cubic_from_levels, dbm_of_emf, emf_of_dbm, gain_db, iip3_amplitude,
+                          phase_deg, slope_from_step)
 from model.cascade import Chain
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
@@ -200,7 +200,7 @@ def mixer_blocks(folder):
 
     # compression and supply slope from records of equal length, so settling cancels
     mixer_short = short["mix"] / short["rf"]
-    small, cubic = cubic_from_levels(mixer_short, abs(short["rf"]),
+    _, cubic = cubic_from_levels(mixer_short, abs(short["rf"]),
                                      short_high["mix"] / short_high["rf"], abs(short_high["rf"]))
     _, if_cubic = cubic_from_levels(short["out"] / short["mix"], abs(short["mix"]),
                                     short_high["out"] / short_high["mix"], abs(short_high["mix"]))
@@ -227,6 +227,34 @@ def p1db_dbm(chain):
         if small - chain.transducer_db(dbm) >= 1.0:
             return float(dbm)
     return math.inf
+
+
+def model_figures(model):
+    """The model's own figures, from its blocks alone."""
+    rows = records.two_tone(model)
+    iip3, im3_slope, fundamental_slope = records.intercept(rows)
+    slope = model.slope()
+    change = 1 - slope * SUPPLY_STEP
+    cg = model.transducer_db(SMALL_DBM)
+    figures = {
+        "image_dbc": gain_db(model.image() / model.gain()),
+        "iip3_dbm": iip3,
+        "iip3_cubic_dbm": dbm_of_emf(iip3_amplitude(model.cubic())),
+        "im3_slope_db_per_db": im3_slope,
+        "fundamental_slope_db_per_db": fundamental_slope,
+        "compression_db": cg - model.transducer_db(LARGE_DBM),
+    }
+    p1db = p1db_dbm(model)
+    if math.isfinite(p1db):
+        figures["p1db_dbm"] = p1db
+    figures.update({
+        "ghost_dbc": records.ghost_dbc(model),
+        "ghost_slope_dbc": records.ghost_from_slope(slope),
+        "gain_shift_db": abs(gain_db(change)),
+        "phase_shift_deg": phase_deg(change),
+        "nf_db": model.noise_figure_db(),
+    })
+    return figures
 
 
 def main():
@@ -301,29 +329,12 @@ def figures(simulator, vdd, corner, jobs):
     model = params.load(path)
 
     cg = model.transducer_db(SMALL_DBM)
-    rows = records.two_tone(model)
-    iip3, im3_slope, fundamental_slope = records.intercept(rows)
-    slope = model.slope()
-    change = 1 - slope * SUPPLY_STEP
-
     report("cg_db", cg)
     report("cg_chain_db", transistors["cg_db"])
     report("cg_error_db", abs(cg - transistors["cg_db"]))
-    report("image_dbc", gain_db(model.image() / model.gain()))
     report("image_chain_dbc", transistors["image_dbc"])
-    report("iip3_dbm", iip3)
-    report("iip3_cubic_dbm", dbm_of_emf(iip3_amplitude(model.cubic())))
-    report("im3_slope_db_per_db", im3_slope)
-    report("fundamental_slope_db_per_db", fundamental_slope)
-    report("compression_db", cg - model.transducer_db(LARGE_DBM))
-    p1db = p1db_dbm(model)
-    if math.isfinite(p1db):
-        report("p1db_dbm", p1db)
-    report("ghost_dbc", records.ghost_dbc(model))
-    report("ghost_slope_dbc", records.ghost_from_slope(slope))
-    report("gain_shift_db", abs(gain_db(change)))
-    report("phase_shift_deg", phase_deg(change))
-    report("nf_db", model.noise_figure_db())
+    for name, value in model_figures(model).items():
+        report(name, value)
     for stage in model.stages:
         report(f"{stage.name}_gain_db", gain_db(stage.gain))
         report(f"{stage.name}_nf_db", 10 * math.log10(stage.noise_factor()))

@@ -38,24 +38,29 @@ def worst(first, second):
     return first if first >= second else second
 
 
-def two_tone(chain, levels_dbm=TWO_TONE_LEVELS_DBM, spacing=TONE_SPACING_HZ):
-    """Per-tone output and worst IM3 product at each per-tone input level (available, dBm).
+def weaker(first, second):
+    """The smaller of two levels."""
+    return first if first <= second else second
 
-    The tones sit at -spacing/2 and +spacing/2 about 24.125 GHz, so 24.0 and 24.25 GHz.
+
+def two_tone(chain, levels_dbm=TWO_TONE_LEVELS_DBM, spacing=TONE_SPACING_HZ):
+    """Per-tone output and upper IM3 product at each per-tone input level (available, dBm).
+
+    Baseband is referred to 24.0 GHz, where RF - LO and 2LO - RF coincide, so the tones sit
+    at 0 and +spacing. The image of the upper tone lands on the lower IM3 product
+    (2 f1 - f2), so only the upper one (2 f2 - f1) is read.
     """
     rate, points = TWO_TONE_RATE_HZ, TWO_TONE_POINTS
     time = np.arange(points) / rate
-    lower, upper = -spacing / 2, spacing / 2
-    tones = np.exp(2j * math.pi * lower * time) + np.exp(2j * math.pi * upper * time)
+    tones = 1 + np.exp(2j * math.pi * spacing * time)
     bins = {name: bin_of(frequency, rate, points) for name, frequency in
-            (("lower", lower), ("upper", upper), ("im3_lower", 3 * lower), ("im3_upper", 3 * upper))}
+            (("lower", 0.0), ("upper", spacing), ("im3", 2 * spacing))}
 
     rows = []
     for dbm in levels_dbm:
         spectrum = np.fft.fft(chain.output(emf_of_dbm(dbm) * tones)) / points
-        fundamental = worst(load_dbm(spectrum[bins["lower"]]), load_dbm(spectrum[bins["upper"]]))
-        im3 = worst(load_dbm(spectrum[bins["im3_lower"]]), load_dbm(spectrum[bins["im3_upper"]]))
-        rows.append((float(dbm), fundamental, im3))
+        fundamental = weaker(load_dbm(spectrum[bins["lower"]]), load_dbm(spectrum[bins["upper"]]))
+        rows.append((float(dbm), fundamental, load_dbm(spectrum[bins["im3"]])))
     return rows
 
 
@@ -87,9 +92,9 @@ def ripple_spectrum(chain, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ, beat_hz=BEAT_
     sweep = CHIRP_BANDWIDTH_HZ / CHIRP_DURATION_S
     delay = beat_hz / sweep
 
-    # chirp from 24.0 to 24.25 GHz about its centre
+    # chirp from 24.0 to 24.25 GHz, baseband referred to 24.0 GHz
     def phase(t):
-        return 2 * math.pi * (-CHIRP_BANDWIDTH_HZ / 2 * t + sweep * t ** 2 / 2)
+        return 2 * math.pi * sweep * t ** 2 / 2
 
     echo = emf_of_dbm(dbm) * np.exp(1j * phase(time - delay))
     supply = ripple_v * np.sin(2 * math.pi * ripple_hz * time)

@@ -4,6 +4,7 @@ import json
 import sys
 
 from model import params
+from model.bench import SMALL_DBM, model_figures
 
 
 def main(argv):
@@ -12,7 +13,7 @@ def main(argv):
         return 2
     path = argv[0]
     try:
-        params.load(path)
+        model = params.load(path)
     except params.ParameterError as error:
         print(f"model parameters refused: {error}", file=sys.stderr)
         return 1
@@ -32,7 +33,14 @@ def main(argv):
 
         print(f"{name:<10} {cell('gain_db', 8)} {cell('phase_deg', 8)} {cell('nf_db', 7)} "
               f"{cell('iip3_antenna_dbm', 9)} {cell('slope_db_per_v', 7)} {cell('slope_deg_per_v', 7)}")
-    print("IIP3 is referred to the antenna port; the LO buffer's gain is its LO amplitude at the quad over the LO source EMF")
+    print("IIP3 is referred to the antenna port. The LO buffer's gain is its LO amplitude at the quad over the LO source EMF.")
+
+    # model figures
+    print(f"cg_db = {model.transducer_db(SMALL_DBM):.6g}")
+    for name, value in model_figures(model).items():
+        print(f"{name} = {value:.6g}")
+    if "chain_cg_db" in document:
+        print(f"cg_chain_db = {document['chain_cg_db']:.6g}")
     return 0
 
 

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 
 import numpy as np
 import pytest
@@ -108,8 +107,20 @@ def test_slope_from_a_supply_step_keeps_its_sign():
 
 
 @pytest.mark.parametrize("first, second", [(-60.0, -50.0), (-50.0, -60.0)])
-def test_worst_sideband_in_both_orders(first, second):
+def test_worst_and_weaker_in_both_orders(first, second):
     assert records.worst(first, second) == -50.0
+    assert records.weaker(first, second) == -60.0
+
+
+def test_two_tone_reads_past_the_image():
+    print("an image at -40 dBc sits on the lower IM3 product and must not be read as IM3")
+    chain = Chain(Block("lna", 5 + 1j, cubic=-2.0), Block("mixer", 0.3j, cubic=-50 + 5j, image=0.003),
+                  Block("if_buffer", 0.7, cubic=-3.0))
+    plain = Chain(Block("lna", 5 + 1j, cubic=-2.0), Block("mixer", 0.3j, cubic=-50 + 5j),
+                  Block("if_buffer", 0.7, cubic=-3.0))
+    with_image = records.intercept(records.two_tone(chain))
+    assert with_image[0] == pytest.approx(records.intercept(records.two_tone(plain))[0], abs=0.1)
+    assert with_image[1] == pytest.approx(3, abs=0.05)
 
 
 # noise
