@@ -34,6 +34,10 @@ IF_BUFFER_GROUP = re.compile(r"xdut\.xifbuf\.")
 AGREEMENT_WARN_DB = 0.5
 P1DB_SCAN_DBM = np.arange(-40.0, 0.01, 0.05)
 
+# Steps of the cold-start transient that solves each operating point, tried in turn.
+# The 1 ns step of the chain benches stopped with "timestep too small" at ss_hot 50 mV low.
+OPTRAN_STEPS = ("1n", "0.5n", "0.25n")
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -109,6 +113,26 @@ class Simulator:
 
     def run(self, name, values):
         return self.finish(self.start(name, values))
+
+    def run_started(self, name, values, records):
+        """Run a deck whose records each start from optran, with a finer step where one fails."""
+        for step in OPTRAN_STEPS:
+            for raw in records:
+                if os.path.exists(os.path.join(self.folder, raw)):
+                    os.remove(os.path.join(self.folder, raw))
+            figures = self.run(name, dict(values, OPTRAN_STEP=step))
+            missing = [raw for raw, stop in records.items() if not self.complete(raw, stop)]
+            if not missing:
+                return figures
+            progress(f"model: {name}.sp left {', '.join(missing)} unfinished with an optran step of {step}")
+        raise BenchError(f"{name}.sp: no optran step in {OPTRAN_STEPS} finished every record")
+
+    def complete(self, raw, stop):
+        try:
+            waves = read_raw(os.path.join(self.folder, raw))
+        except (OSError, ValueError):
+            return False
+        return "time" in waves and waves["time"][-1] >= stop * (1 - 1e-6)
 
 
 def need(figures, key):
@@ -284,18 +308,16 @@ def figures(simulator, vdd, corner, jobs):
 
     # LNA and IF buffer small-signal, then the LNA's compression
     static = static_blocks(simulator, vdd)
-    lna_job = simulator.start("lna", {"EMF_LOW": f"{small_emf:.9g}", "EMF_HIGH": f"{large_emf:.9g}",
-                                      "LNA_STOP": f"{LNA_STOP:.6g}"})
-    if jobs < 3:
-        simulator.finish(lna_job)
+    lna_values = {"EMF_LOW": f"{small_emf:.9g}", "EMF_HIGH": f"{large_emf:.9g}", "LNA_STOP": f"{LNA_STOP:.6g}"}
+    lna_records = {"lna_low.raw": LNA_STOP, "lna_high.raw": LNA_STOP}
+    simulator.run_started("lna", lna_values, lna_records)
 
     # mixer with its LO buffer, driven as the LNA drives it at -40 and -25 dBm
     drive = abs(static["lna_gain"])
-    simulator.run("mixer", {"GM_LOW": f"{drive * small_emf:.9g}", "GM_HIGH": f"{drive * large_emf:.9g}",
-                            "TURN": f"{TURN:.6g}", "NOM_STOP": f"{NOMINAL_STOP:.6g}",
-                            "SHORT_STOP": f"{SHORT_STOP:.6g}"})
-    if jobs >= 3:
-        simulator.finish(lna_job)
+    simulator.run_started("mixer", {"GM_LOW": f"{drive * small_emf:.9g}", "GM_HIGH": f"{drive * large_emf:.9g}",
+                                    "TURN": f"{TURN:.6g}", "NOM_STOP": f"{NOMINAL_STOP:.6g}",
+                                    "SHORT_STOP": f"{SHORT_STOP:.6g}"},
+                          {"mixer_nom.raw": NOMINAL_STOP, "mixer_drop.raw": SHORT_STOP, "mixer_high.raw": SHORT_STOP})
     mixer = mixer_blocks(folder)
     lna_small, lna_cubic_term = lna_cubic(folder)
 

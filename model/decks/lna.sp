@@ -30,7 +30,7 @@ foreach dbm -40 -25
     alterparam rf_emf = @EMF_LOW@
   end
   reset
-  optran 0 0 0 1n 4u 0
+  optran 0 0 0 @OPTRAN_STEP@ 4u 0
   tran 1p @LNA_STOP@ 0 1p
   write lna_{$tag}.raw
 end

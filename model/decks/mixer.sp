@@ -55,7 +55,7 @@ set emf_high = $&emf_high
 alterparam rf_emf = $emf_low
 alterparam rf_turn = @TURN@
 reset
-optran 0 0 0 1n 4u 0
+optran 0 0 0 @OPTRAN_STEP@ 4u 0
 tran 0.5p @NOM_STOP@ 0 0.5p
 write mixer_nom.raw
 
@@ -63,7 +63,7 @@ write mixer_nom.raw
 alterparam rf_turn = 1
 alterparam supply_step = 0.05
 reset
-optran 0 0 0 1n 4u 0
+optran 0 0 0 @OPTRAN_STEP@ 4u 0
 tran 0.5p @SHORT_STOP@ 0 0.5p
 write mixer_drop.raw
 
@@ -71,7 +71,7 @@ write mixer_drop.raw
 alterparam supply_step = 0
 alterparam rf_emf = $emf_high
 reset
-optran 0 0 0 1n 4u 0
+optran 0 0 0 @OPTRAN_STEP@ 4u 0
 tran 0.5p @SHORT_STOP@ 0 0.5p
 write mixer_high.raw
 echo "mixer_done = 1"
