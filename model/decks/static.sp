@@ -1,4 +1,4 @@
-furlrx model: LNA and IF buffer gain, supply slope and noise with the LO off
+furlrx model: LNA and IF buffer gain, supply slope and noise with the quad at rest
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/passives.sp
@@ -8,19 +8,26 @@ furlrx model: LNA and IF buffer gain, supply slope and noise with the LO off
 vrf rf_port 0 dc 0 ac 1
 rrf rf_port rf_in 50 noisy=0
 
-* LO source off, its 50 ohm still on the LO balun
-rlo lo_in 0 50
-
-* chip and its 100 ohm IF load, the load kept silent
+* blocks as in cells/furlrx.sp with the LO buffer left out and the quad's LO inputs on vcc,
+* as in benches/lna_sp.sp, since the whole chain's operating point fails to converge at ff_cold
 vvcc vcc 0 dc {vdd}
-xdut rf_in lo_in if_p if_n vcc 0 furlrx
+xbias vcc 0 ib_lna ib_mix ib_lo ib_if bias
+xlna rf_in lna_out vcc 0 ib_lna lna
+xrfbalun lna_out rf_p vb_gm rf_n 0 rf_balun
+xmix rf_p rf_n vb_gm fold_p fold_n vcc vcc mix_if_p mix_if_n vcc 0 ib_mix mixer
+xfold fold_p fold_n vcc 0 fold_coils
+xifbuf mix_if_p mix_if_n if_p if_n vcc 0 ib_if if_buffer
+xwire_if_p mix_if_p 0 cparasitic c=8f
+xwire_if_n mix_if_n 0 cparasitic c=8f
+xwire_out_p if_p 0 cparasitic c=15f
+xwire_out_n if_n 0 cparasitic c=15f
 rload if_p if_n 100 noisy=0
 
 * quad forcing and IF injection, idle until used
 * 70 uA through each 2 kohm base feed holds one device of each quad pair on at every corner.
-iforce_p 0 xdut.xmix.base_p dc 0
-iforce_n xdut.xmix.base_n 0 dc 0
-iinject xdut.mix_if_n xdut.mix_if_p dc 0 ac 0
+iforce_p 0 xmix.base_p dc 0
+iforce_n xmix.base_n 0 dc 0
+iinject mix_if_n mix_if_p dc 0 ac 0
 
 * KLU does not run .noise, so this deck keeps the default solver
 .option method=gear reltol=1e-4
@@ -40,7 +47,7 @@ foreach step 0 0.05
 
   * LNA from the antenna EMF to the gm bases at 24 GHz
   ac lin 1 24e9 24e9
-  let gain = v(xdut.rf_p) - v(xdut.rf_n)
+  let gain = v(rf_p) - v(rf_n)
   let gain_re = real(gain)
   let gain_im = imag(gain)
   echo "lna_{$tag}_re = $&gain_re"
@@ -50,7 +57,7 @@ foreach step 0 0.05
   alter @vrf[acmag] = 0
   alter @iinject[acmag] = 1
   ac lin 1 8e9 8e9
-  let gain = (v(if_p) - v(if_n)) / (v(xdut.mix_if_p) - v(xdut.mix_if_n))
+  let gain = (v(if_p) - v(if_n)) / (v(mix_if_p) - v(mix_if_n))
   let gain_re = real(gain)
   let gain_im = imag(gain)
   echo "if_{$tag}_re = $&gain_re"
@@ -63,7 +70,7 @@ alter @vrf[acmag] = 1
 alter @iinject[acmag] = 0
 op
 * A single-point noise run leaves its spectrum as the current plot and writes no integrated plot.
-noise v(xdut.rf_p, xdut.rf_n) vrf lin 1 24e9 24e9 1
+noise v(rf_p, rf_n) vrf lin 1 24e9 24e9 1
 let lna_inoise = inoise_spectrum
 echo "lna_inoise = $&lna_inoise"
 
