@@ -9,7 +9,8 @@ vrf rf_port 0 dc 0 ac 1
 rrf rf_port rf_in 50 noisy=0
 
 * blocks as in cells/furlrx.sp with the LO buffer left out and the quad's LO inputs on vcc,
-* as in benches/lna_sp.sp, since the whole chain's operating point fails to converge at ff_cold
+* as in benches/lna_sp.sp, so the quad rests balanced
+* Newton's point is kept. After an optran start the LNA's .ac gain read 0.38 dB low at tt.
 vvcc vcc 0 dc {vdd}
 xbias vcc 0 ib_lna ib_mix ib_lo ib_if bias
 xlna rf_in lna_out vcc 0 ib_lna lna
