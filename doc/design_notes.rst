@@ -6,7 +6,7 @@ These notes keep the design failures met while furlrx was built, each with its c
 Gain per corner
 ---------------
 
-The table splits the conversion gain into stage gains, read from the chain bench's -40 dBm runs at RF phases 0 and 90 degrees by ``python3 -m measure.gain_table build/signoff/furlrx/spec/chain tt ss_cold ss_hot ff_cold ff_hot`` after ``signoff run signoff/furlrx.toml``. The LNA's gain runs from the matched port (half the source EMF) to the gm bases at 24 GHz, differential. The mixer's runs from the gm bases to its IF load nodes, and the IF buffer's from those nodes to the 100 ohm load, both for the wanted product at 8 GHz with the image separated. The LO swing is the 16 GHz amplitude between the quad bases. Every figure is from the schematic.
+The table splits the conversion gain into stage gains, read from the chain bench's -40 dBm runs at RF phases 0 and 90 degrees by ``python3 -m measure.gain_table build/signoff/furlrx/spec/chain tt ss_cold ss_hot ff_cold ff_hot`` after ``signoff run signoff/furlrx.toml`` (commit c3e4b98, mixer and LO buffer extracted, the other blocks as schematics). The LNA's gain runs from the matched port (half the source EMF) to the gm bases at 24 GHz, differential. The mixer's runs from the gm bases to its IF load nodes, and the IF buffer's from those nodes to the 100 ohm load, both for the wanted product at 8 GHz with the image separated. The LO swing is the 16 GHz amplitude between the quad bases.
 
 .. list-table::
    :header-rows: 1
@@ -18,42 +18,44 @@ The table splits the conversion gain into stage gains, read from the chain bench
      - Conversion gain (dB)
      - LO at quad bases (V peak)
    * - tt
-     - 18.24
-     - 0.50
-     - -2.78
-     - 12.96
-     - 0.37
+     - 20.57
+     - -1.40
+     - -2.83
+     - 13.33
+     - 0.32
    * - ss_cold
-     - 18.37
-     - 0.07
-     - -3.19
-     - 12.23
-     - 0.28
+     - 18.63
+     - -2.03
+     - -3.28
+     - 10.31
+     - 0.25
    * - ss_hot
-     - 17.98
-     - -0.79
-     - -3.30
-     - 10.88
-     - 0.40
+     - 19.34
+     - -4.10
+     - -3.29
+     - 8.95
+     - 0.31
    * - ff_cold
-     - 17.45
-     - 1.32
-     - -2.36
-     - 13.40
+     - 19.38
+     - 0.09
+     - -2.43
+     - 14.03
      - 0.30
    * - ff_hot
-     - 17.68
-     - 0.91
-     - -2.44
-     - 13.14
-     - 0.46
+     - 21.78
+     - -0.77
+     - -2.49
+     - 15.50
+     - 0.39
 
-The LNA holds its gain within 0.9 dB over the corners because its tank (peaking near 27 GHz alone) and the step-up RF balun form a double-tuned pair, which keeps 24 GHz on a flat part of the response when the tank shifts. The mixer loses 1.3 dB from tt to ss_hot and the IF buffer 0.5 dB. The plan's terms are seen in these figures as follows. The IF pole is the mixer's 300 ohm loads against the quad collectors and the IF buffer's 21 fF input. The follower's 1/gm, re and rb over beta work against 50 ohm a side, and give 0.73 at tt and 0.68 at ss_hot. The LO runs at 0.28 to 0.46 V peak, above the planned 0.25 V, because the mixer's gain fell at a smaller swing. The quad sinks put about 150 fF on each fold node, which the 300 pH fold coils tune out. The fold node's loaded Q is about 1, set by the quad's emitter resistance rather than an rsil resistor. These terms were not simulated one by one, so the table gives their sum per stage only.
+On the schematic (commit cea2638) the LNA gave 17.5 to 18.4 dB and the chain 10.9 to 13.4 dB. The extraction's gm-base wiring centres the LNA and RF balun on 24 GHz, which raises the LNA by 2 to 4 dB, and the lower tank load takes 1.2 dB of that back (the drawn core, below).
+
+On the schematic the LNA held its gain within 0.9 dB over the corners because its tank (peaking near 27 GHz alone) and the step-up RF balun form a double-tuned pair, which keeps 24 GHz on a flat part of the response when the tank shifts. The mixer loses 1.3 dB from tt to ss_hot and the IF buffer 0.5 dB. The plan's terms are seen in these figures as follows. The IF pole is the mixer's 300 ohm loads against the quad collectors and the IF buffer's 21 fF input. The follower's 1/gm, re and rb over beta work against 50 ohm a side, and give 0.73 at tt and 0.68 at ss_hot. The LO runs at 0.28 to 0.46 V peak, above the planned 0.25 V, because the mixer's gain fell at a smaller swing. The quad sinks put about 150 fF on each fold node, which the 300 pH fold coils tune out. The fold node's loaded Q is about 1, set by the quad's emitter resistance rather than an rsil resistor. These terms were not simulated one by one, so the table gives their sum per stage only.
 
 Supply step
 -----------
 
-``chain_supply`` runs the chain at the corner's supply and 50 mV below it. The ghost sideband is the level of each sideband that 20 mV of supply ripple puts on a beat tone, worked out from the complex change of G1.
+``chain_supply`` runs the chain at the corner's supply and 50 mV below it. The ghost sideband is the level of each sideband that 20 mV of supply ripple puts on a beat tone, worked out from the complex change of G1. The figures come from the sign-off run of commit c3e4b98 (mixer and LO buffer extracted). Each operating point comes from a 4 us cold-start transient at 0.2 ns steps, which ended within 0.2 uV and 35 uK of a converged Newton solution at ss_cold and ss_hot, because Newton's method found the whole chain's DC point at ss_cold only at some supplies (1.39 V but not 1.38 or 1.40 V).
 
 .. list-table::
    :header-rows: 1
@@ -63,25 +65,25 @@ Supply step
      - Phase shift (degrees)
      - Ghost sideband (dBc)
    * - tt
-     - 0.017
-     - -0.079
-     - -66.4
+     - 0.018
+     - -0.038
+     - -67.4
    * - ss_cold
-     - 0.037
-     - -0.420
-     - -55.5
+     - 0.046
+     - -0.358
+     - -55.8
    * - ss_hot
-     - 0.039
-     - -0.082
-     - -60.6
+     - 0.030
+     - -0.130
+     - -61.8
    * - ff_cold
      - 0.011
-     - -0.052
-     - -70.2
+     - +0.001
+     - -71.8
    * - ff_hot
-     - 0.029
-     - +0.013
-     - -63.5
+     - 0.019
+     - +0.164
+     - -62.9
 
 At ss_cold the LNA's Q2 base reference needs more than 1.38 V, so its PMOS feed leaves saturation at the low supply and Q2's base follows vcc, which gives most of the -0.42 degrees there.
 
@@ -231,7 +233,7 @@ The sink Vce of the IF followers in the chain at -40 dBm, over the last nanoseco
 Operating points of the small-signal benches
 --------------------------------------------
 
-At -40 C on the slow corner ngspice's DC solution fails, and the operating point comes from its pseudo-transient fallback. A nodeset on the bias core made the DC solution fail sooner, because the trouble lies in the cold HBTs' thermal nodes and not in the core's state. Each small-signal bench (``lna_sp``, ``lna_noise``, ``cascade_noise``) therefore writes its operating point, runs the same circuit through a 100 ns supply ramp from 0 V and 2.5 us beyond, and ``measure.opcheck`` prints the largest difference of any node voltage between the two (``op_drift_mv``). The project's rows hold it to 0.5 mV, which is 2 % of an HBT's current if it falls across one junction. It read 0.04 to 0.12 mV at tt and ss_cold (runs under ``work/me/op_tt`` and ``op_ss_cold`` of the schematic).
+At -40 C on the slow corner ngspice's DC solution fails, and the operating point comes from its pseudo-transient fallback. A nodeset on the bias core made the DC solution fail sooner, because the trouble lies in the cold HBTs' thermal nodes and not in the core's state. Each small-signal bench (``lna_sp``, ``lna_noise``, ``cascade_noise``) therefore writes its operating point, runs the same circuit through a 100 ns supply ramp from 0 V and 2.5 us beyond, and ``measure.opcheck`` prints the largest difference of any node voltage between the two (``op_drift_mv``). The project's rows hold it to 0.5 mV, which is 2 % of an HBT's current if it falls across one junction. It read 0.04 to 0.12 mV at tt and ss_cold (runs under ``work/me/op_tt`` and ``op_ss_cold`` of the schematic). The power-up transient runs after the bench's last operating point, and the check leaves out the extraction's floating rsil bodies (see the drawn core below). With the extracted core, ``lna_sp`` read 0.06 to 0.20 mV and ``lna_noise`` 0.06 to 0.10 mV over the five corners in the sign-off run of commit c3e4b98.
 
 Reading the IF phasor
 ---------------------
@@ -282,55 +284,90 @@ The 16 ns and 40 ns windows agree within 0.001 dB at tt (0.002 dB at ss_hot). Th
 PTAT reference spread
 ---------------------
 
-The PTAT core current, read over the chain's window at -40 dBm in the sign-off run's ``chain`` bench (``chain.core_ua``, schematic), is 24.97 uA at tt, 21.26 uA at ss_cold, 22.29 uA at ss_hot, 28.19 uA at ff_cold and 29.81 uA at ff_hot. Over the eight mismatch samples at tt it lies between 23.84 and 27.27 uA. Every block's bias is a copy of it, so the mismatch samples also spread the chain's power from 24.6 to 28.7 mW.
+The PTAT core current, read over the chain's window at -40 dBm in the sign-off run's ``chain`` bench (``chain.core_ua``, commit c3e4b98, mixer and LO buffer extracted), is 24.97 uA at tt, 21.26 uA at ss_cold, 22.29 uA at ss_hot, 28.19 uA at ff_cold and 29.81 uA at ff_hot. Over the eight mismatch samples at tt it lies between 23.84 and 27.27 uA. Every block's bias is a copy of it, so the mismatch samples also spread the chain's power from 23.2 to 29.2 mW.
 
-The same samples put the 2LO - RF image between -29.0 and -52.3 dBc, where the corners without mismatch read -104 to -120 dBc. One sample misses the -30 dBc of the row image_rejection_mismatch, which is listed as open.
+The same samples put the 2LO - RF image between -37.4 and -53.8 dBc, where the corners without mismatch read -48.7 to -57.2 dBc on the extraction. The row image_rejection_mismatch is met (see the drawn core below for the LO buffer pair that set it).
 
 Crossings
 ---------
 
-The crossing corners are in ``sweeps/furlrx_crossings.toml``: ss_cold_high (slow MOS, wcs passives and HBTs, -40 C, 1.58 V), ff_hot_low (fast, bcs, 105 C, 1.43 V), ss_bcs_cold (slow MOS with bcs passives and HBTs, -40 C, 1.43 V) and ff_wcs_hot (fast MOS with wcs passives and HBTs, 105 C, 1.58 V). The LNA's shortest bench is ``lna_sp``, the bias's is ``startup``, and the mixer, LO buffer and IF buffer have only the chain. The figures below come from ``signoff sim sweeps/furlrx_crossings.toml lna_sp startup`` on the schematic, with the start-up rows also run at 1.58 V.
+The crossing corners are in ``sweeps/furlrx_crossings.toml``: ss_cold_high (slow MOS, wcs passives and HBTs, -40 C, 1.58 V), ff_hot_low (fast, bcs, 105 C, 1.43 V), ss_bcs_cold (slow MOS with bcs passives and HBTs, -40 C, 1.43 V) and ff_wcs_hot (fast MOS with wcs passives and HBTs, 105 C, 1.58 V). The LNA's shortest bench is ``lna_sp``, the bias's is ``startup``, and the mixer, LO buffer and IF buffer have only the chain. ``make crossings`` runs the three benches at the four corners with the mixer and LO buffer extracted and writes the table below through ``tools/crossings_table.py``, which marks a failed run and exits with an error when one failed.
+
+The table comes from one ``make crossings`` run (``build/crossings``) on the extracted core. That run came before the last changes to the benches' operating points: lna_sp then solved its operating points by a 1 ns cold-start transient, and the chain by Newton's method.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Bench
+     - Figure
      - ss_cold_high
      - ff_hot_low
      - ss_bcs_cold
      - ff_wcs_hot
-   * - S11 worst (dB)
-     - -20.1
-     - -19.5
-     - ngspice crashed
-     - -13.9
-   * - Rollett K least
-     - 3.73
-     - 2.65
-     - ngspice crashed
-     - 3.97
-   * - Q1 current (mA)
+   * - lna_sp
+     - S11 worst (dB)
+     - -18.55
+     - failed
+     - -13.18
+     - failed
+   * - lna_sp
+     - Rollett K least
+     - 8.58
+     - failed
+     - 7.09
+     - failed
+   * - lna_sp
+     - Q1 current (mA)
      - 3.31
-     - 4.79
-     - ngspice crashed
-     - 3.28
-   * - Operating point drift (mV)
-     - 0.17
-     - 0.05
-     - ngspice crashed
-     - 0.11
-   * - Start-up Vce, worst of the corner's supply and 1.58 V (V)
-     - 1.419
+     - failed
+     - 4.32
+     - failed
+   * - lna_sp
+     - Operating point drift (mV)
+     - 0.18
+     - failed
+     - 0.08
+     - failed
+   * - chain
+     - Conversion gain (dB)
+     - 11.42
+     - 16.57
+     - failed
+     - 10.22
+   * - chain
+     - Image (dBc)
+     - -50.8
+     - -52.2
+     - failed
+     - -52.9
+   * - chain
+     - Power (mW)
+     - 21.24
+     - 31.25
+     - failed
+     - 26.51
+   * - chain
+     - Vce worst (V)
+     - 1.337
+     - 1.247
+     - failed
+     - 1.437
+   * - startup
+     - Vce worst (V)
+     - 1.424
+     - 1.275
+     - 1.417
      - 1.341
-     - 1.426
-     - 1.341
-   * - Core at the ramp end over settled
-     - 4.0
-     - 1.7
-     - 2.8
-     - 2.1
+   * - startup
+     - Core current (uA)
+     - 21.32
+     - 29.75
+     - 28.08
+     - 22.37
 
-Every row is met at the crossings that ran. ``lna_sp`` at ss_bcs_cold stopped with a segmentation fault of ngspice (exit code -11), so that crossing is not shown and is listed as open. The chain at the crossings was run only on an earlier state of the circuit, at ss_cold_high and ff_hot_low (12.14 and 13.00 dB, the LO tail at 0.27 V of Vds or more, the LO pair at most 0.30 V forward), and not on the one committed here. ``make crossings`` runs all three benches at the four corners.
+Every row that got a figure is met. At 1.58 V the start-up's worst Vce is 1.432 V (ss_bcs_cold). The chain at ss_bcs_cold failed on its chance operating point, which the chain decks now take from a cold-start transient. lna_sp at the two hot crossings failed with 1 ns steps in that transient. With 0.2 ns steps, ff_hot_low read -24.77 dB of S11, K of at least 10.55 and 0.08 mV of drift in a single run, and at ff_wcs_hot its power-up check transient stopped at 126 ns with "timestep too small" on a quad device. lna_sp now keeps Newton's point. The crossings have not been run again on the benches as committed, and they stay listed as open.
+
+ngspice 45 writes into freed memory when an operating point is solved after a transient in lna_sp's circuit (found with valgrind at ss_bcs_cold), and crashes with exit -11 where the memory layout allows. The power-up check transient of every small-signal bench therefore runs after all of its operating points.
 
 The drawn core
 --------------
@@ -420,6 +457,8 @@ Run time
 
 The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step) took 28 s on one thread at tt, about 7 s a transient, and the whole ``signoff run`` took 2 to 3.5 minutes on 8 cores. With the 10 ns window a chain transient takes about 30 s at tt on the schematic on an idle machine, and 2 to 2.5 minutes with every core loaded. The fast cold corner is several times slower (a 40 ns record took 18 minutes at ff_cold against 3.5 minutes at tt), so the chain benches carry a 60 minute limit a deck. A whole ``signoff run`` counts about 100 chain transients of 10 ns and 25 start-up decks. Its time on 8 cores was not measured to the end in this state: a run started on a clean clone had finished every chain deck but those at ff_cold after about 30 minutes, and the ff_cold decks were the last to run.
 
+With the extracted core, KLU and the compression levels in a deck of their own (``chain_p1db``), the whole ``signoff run signoff/furlrx.toml -j 5`` of commit c3e4b98 took 31 minutes while other simulations shared the machine, with the ff_cold noise run of ``cascade_noise`` stopped after about 20 minutes. Each cold-start operating point at 0.2 ns steps costs about 24 s. ``cascade_noise`` is the slowest bench, because ``.noise`` rules out KLU, so its two 10 ns chain transients use the default solver on the extracted netlist.
+
 Design failures
 ---------------
 
@@ -502,7 +541,7 @@ Whole chain
 * The start-up bench first stopped at the end of each ramp and read at most 1.437 V. Run on for twice the ramp plus 500 ns, it shows the blocks settling after the supply: at ff_cold the quad sinks pull the quad emitters to ground about 45 ns after a 100 ns ramp while the quad bases are still rising, so the quad carries 1.578 V, and at ff_hot an IF follower reaches 1.572 V about 260 ns after the ramp. Both are fixed by bringing the bases up before the sinks (mixer and IF buffer above).
 * ngspice's ``vecmax(a, b)`` forms a complex number, so the first start-up bench read Vce too low. Vce is now taken by one script over every npn13G2 of the flattened netlist, in every transient.
 
-* With the extracted core, the chain's DC operating point failed at ff_cold with either solver: Newton's method, gmin stepping and source stepping all failed, and the transient fallback stopped with "timestep too small" and a NaN on an HBT thermal node. The same failure had stopped chain_supply at ss_cold on the schematic. Every chain transient now starts from a 4 us transient from zero at a 1 ns step (ngspice's ``optran 0 0 0 1n 4u 0``), which also takes the bias core through its own start-up. That start was tried first in ``lna_sp`` too, where ngspice then crashed (exit -11) in its ``sp`` analysis at tt, and in ``cascade_noise``, whose frozen-quad noise run then read 1.0 dB of gain at ff_hot against 15.5 dB from the transients. The small-signal benches therefore keep Newton's point. In ``lna_sp`` the second operating point of the LNA's own supply step stalled dynamic gmin stepping for over ten minutes at ff_cold, so that step runs in a bench of its own (``lna_supply``) outside the sign-off. In ``cascade_noise`` the first operating point stalled the same way at ff_cold after the LO buffer pair grew to eight cells a side, so its gmin stepping is bounded to ten fixed steps, after which ngspice falls back to source stepping and its own transient operating point. Bounding it in ``lna_noise`` as well left 7.6 mV of drift at ss_cold, so only ``cascade_noise`` bounds it, and the operating-point check judges every result.
+* With the extracted core, the chain's DC operating point failed at ff_cold with either solver: Newton's method, gmin stepping and source stepping all failed, and the transient fallback stopped with "timestep too small" and a NaN on an HBT thermal node. The same failure had stopped chain_supply at ss_cold on the schematic. Every chain transient now starts from a 4 us transient from zero at a 1 ns step (ngspice's ``optran 0 0 0 1n 4u 0``), which also takes the bias core through its own start-up. That start was tried first in ``lna_sp`` too, where ngspice then crashed (exit -11) in its ``sp`` analysis at tt, and in ``cascade_noise``, whose frozen-quad noise run then read 1.0 dB of gain at ff_hot against 15.5 dB from the transients. The small-signal benches therefore keep Newton's point. In ``lna_sp`` the second operating point of the LNA's own supply step stalled dynamic gmin stepping for over ten minutes at ff_cold, so that step runs in a bench of its own (``lna_supply``) outside the sign-off. In ``cascade_noise`` the first operating point stalled the same way at ff_cold after the LO buffer pair grew to eight cells a side. Ten fixed gmin steps with ngspice's own fallback failed at tt, and the same bound in ``lna_noise`` left 7.6 mV of drift at ss_cold. ``cascade_noise`` therefore takes every operating point from the cold-start transient, its noise runs included, after Newton's point for the noise runs stalled for 20 minutes at ff_cold and fell back at ss_cold to a state whose frozen-quad gain read 5.96 dB against 10.31 dB. With the quad forced, the cold start reads the frozen gain about 3 dB under Newton's point at tt (10.9 against 14.0 dB, against 13.3 dB from the transients), so the cascaded estimate, a stretch figure, is rougher than before: 6.4 dB at tt and 5.1 dB at ff_cold from the cold start, against 7.0 dB at tt from Newton's point.
 * Removing the rsil bodies' floating nets from the extracted netlist did not help the DC solution at ff_cold, so they stay, and only the operating-point check leaves them out.
 
 Cascaded noise estimate

@@ -130,10 +130,10 @@ The first circuit, with every block on transistors, was read again against the s
    * - R19
      - moderate
      - At the cold slow corner every bench's operating point came from ngspice's pseudo-transient fallback, which no DC solution confirms.
-     - Each small-signal bench compares its operating point with the state 2.5 us after a 100 ns supply ramp, node by node, and holds the difference to 0.5 mV.
+     - Each small-signal bench compares its operating point with the state 2.5 us after a 100 ns supply ramp, node by node, and holds the difference to 0.5 mV. The chain benches take theirs from a 4 us transient from zero (optran), because the DC solution of the whole chain with the extracted core also failed at ff_cold and ss_cold.
      - the project's rows lna_sp_operating_point, lna_noise_operating_point and cascade_noise_operating_point
    * - R20
      - moderate
      - The phasor's straight-line interpolation turned the 40 GHz RF + LO line into -78 dBc of image, so ``chain.image_dbc`` read the measurement.
-     - The phasor integrates a cubic spline through the simulator's points. The chain now reads -106 dBc at tt on the schematic.
+     - The phasor integrates a cubic spline through the simulator's points. The chain now reads -106 dBc at tt on the schematic, and the image it reads on the extraction comes from the drawn core's imbalance.
      - the test case of a 40 GHz tone 10 dB under an 8 GHz one, below -100 dBc; the project's rows image_rejection and image_rejection_mismatch
