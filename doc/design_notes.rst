@@ -541,7 +541,7 @@ Whole chain
 * The start-up bench first stopped at the end of each ramp and read at most 1.437 V. Run on for twice the ramp plus 500 ns, it shows the blocks settling after the supply: at ff_cold the quad sinks pull the quad emitters to ground about 45 ns after a 100 ns ramp while the quad bases are still rising, so the quad carries 1.578 V, and at ff_hot an IF follower reaches 1.572 V about 260 ns after the ramp. Both are fixed by bringing the bases up before the sinks (mixer and IF buffer above).
 * ngspice's ``vecmax(a, b)`` forms a complex number, so the first start-up bench read Vce too low. Vce is now taken by one script over every npn13G2 of the flattened netlist, in every transient.
 
-* With the extracted core, the chain's DC operating point failed at ff_cold with either solver: Newton's method, gmin stepping and source stepping all failed, and the transient fallback stopped with "timestep too small" and a NaN on an HBT thermal node. The same failure had stopped chain_supply at ss_cold on the schematic. Every chain transient now starts from a 4 us transient from zero at a 1 ns step (ngspice's ``optran 0 0 0 1n 4u 0``), which also takes the bias core through its own start-up. That start was tried first in ``lna_sp`` too, where ngspice then crashed (exit -11) in its ``sp`` analysis at tt, and in ``cascade_noise``, whose frozen-quad noise run then read 1.0 dB of gain at ff_hot against 15.5 dB from the transients. The small-signal benches therefore keep Newton's point. In ``lna_sp`` the second operating point of the LNA's own supply step stalled dynamic gmin stepping for over ten minutes at ff_cold, so that step runs in a bench of its own (``lna_supply``) outside the sign-off. In ``cascade_noise`` the first operating point stalled the same way at ff_cold after the LO buffer pair grew to eight cells a side. Ten fixed gmin steps with ngspice's own fallback failed at tt, and the same bound in ``lna_noise`` left 7.6 mV of drift at ss_cold. ``cascade_noise`` therefore takes every operating point from the cold-start transient, its noise runs included, after Newton's point for the noise runs stalled for 20 minutes at ff_cold and fell back at ss_cold to a state whose frozen-quad gain read 5.96 dB against 10.31 dB. With the quad forced, the cold start reads the frozen gain about 3 dB under Newton's point at tt (10.9 against 14.0 dB, against 13.3 dB from the transients), so the cascaded estimate, a stretch figure, is rougher than before: 6.4 dB at tt and 5.1 dB at ff_cold from the cold start, against 7.0 dB at tt from Newton's point.
+* With the extracted core, the chain's DC operating point failed at ff_cold with either solver: Newton's method, gmin stepping and source stepping all failed, and the transient fallback stopped with "timestep too small" and a NaN on an HBT thermal node. The same failure had stopped chain_supply at ss_cold on the schematic. Every chain transient now starts from a 4 us transient from zero at a 1 ns step (ngspice's ``optran 0 0 0 1n 4u 0``), which also takes the bias core through its own start-up. That start was tried first in ``lna_sp`` too, where ngspice then crashed (exit -11) in its ``sp`` analysis at tt, and in ``cascade_noise``, whose frozen-quad noise run then read 1.0 dB of gain at ff_hot against 15.5 dB from the transients. The small-signal benches therefore keep Newton's point. In ``lna_sp`` the second operating point of the LNA's own supply step stalled dynamic gmin stepping for over ten minutes at ff_cold, so that step runs in a bench of its own (``lna_supply``) outside the sign-off. In ``cascade_noise`` the first operating point stalled the same way at ff_cold after the LO buffer pair grew to eight cells a side. Ten fixed gmin steps with ngspice's own fallback failed at tt, and the same bound in ``lna_noise`` left 7.6 mV of drift at ss_cold. ``cascade_noise`` therefore takes every operating point from the cold-start transient, its noise runs included, after Newton's point for the noise runs stalled for 20 minutes at ff_cold and fell back at ss_cold to a state whose frozen-quad gain read 5.96 dB against 10.31 dB. With the quad forced, the cold start reads the frozen gain about 3 dB under Newton's point at tt (10.9 against 14.0 dB, against 13.3 dB from the transients), so the cascaded estimate, a stretch figure, is rougher than before: 6.4 dB at tt and 5.1 dB at ff_cold from the cold start, against 7.0 dB at tt from Newton's point. At ss_hot the cold start read the frozen gain at 5.81 dB against 8.95 dB from the transients, which the bench's script refuses, so the bench gives no figure there and its operating-point row stands open.
 * Removing the rsil bodies' floating nets from the extracted netlist did not help the DC solution at ff_cold, so they stay, and only the operating-point check leaves them out.
 
 Cascaded noise estimate
