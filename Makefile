@@ -18,7 +18,7 @@ CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := lna_sp chain startup
 JOBS ?= 4
 
-.PHONY: check test draw extract layout pictures signoff sim crossings settle model
+.PHONY: check test draw extract layout pictures signoff sim crossings settle model budget
 
 check: test extract signoff
 
@@ -88,3 +88,7 @@ model: extract
 	signoff sim sweeps/furlrx_model.toml model --corner $(CORNER) --samples 0 --out build/model
 	@cp build/model/spec/model/$(CORNER)/blocks.json build/blocks.json
 	$(PYTHON) -m model.show build/blocks.json
+
+# Friis and IIP3 cascade from the model bench's block figures
+budget:
+	tclsh tools/budget.tcl build/blocks.json $(wildcard cells/*.sp model/*.py model/decks/*.sp build/extracted/*_merged.spice)

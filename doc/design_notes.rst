@@ -452,6 +452,106 @@ RF tuning on the extraction
 
 The gm bases carry about 26 fF a side of wiring inside the drawn mixer, against the 8 fF a side that the schematic's wire estimate held. An AC sweep from the source to the gm bases at tt (RF and LO sources off) peaks near 27 GHz on the schematic and at 24.0 GHz on the extraction, where it is 16.0 dB (from the source EMF), flat within 0.4 dB over 23.5 to 24.5 GHz. The extraction therefore centres the double-tuned LNA and RF balun on the band, and the balun needs no change. The higher gain left the chain with 0.96 dB of compression at -25 dBm at ss_cold (``chain_p1db``, extracted, 93 ohm tank load), 0.04 dB inside its limit. The LNA's tank load went from 93 to 78 ohm, which lowers the gain into the gm bases by 1.2 dB and gives 0.75 dB at ss_cold and 0.67 dB at tt, with 9.0 dB of conversion gain left at ss_hot.
 
+Complex-baseband model
+----------------------
+
+The model is a chain of three blocks. Each block maps the complex amplitude x at its input node to y = g (x + c|x|^2 x)(1 + s dv), where g is the complex small-signal gain, c is 3/4 a3/a1 and s is the relative complex gain change per volt of supply. Each block also has an input-referred noise density e^2. The mixer adds its 2LO - RF product as G2 conj(x) beside G1. Baseband is referred to 24.0 GHz, where RF - LO and 2LO - RF coincide.
+
+* The chain's supply slope is the sum of the block slopes, phase included, so a phase-only change makes a sideband too.
+* The chain's c is c_LNA + c_mix |g_LNA|^2 + c_IF |g_LNA g_mix|^2, and 1/|c| is the squared EMF amplitude per tone at the intercept.
+* The noise factor is Friis over the voltage gains, F = F_LNA + (F_mix - 1)/|g_LNA|^2 + (F_IF - 1)/|g_LNA g_mix|^2, with each F = 1 + e^2/(4 k T0 50 ohm) at the block's input node.
+
+The mixer is measured with its LO buffer on the same supply, so its G1, G2 and slope include the LO drive. The LO buffer's own gain (LO amplitude at the quad bases over the LO source EMF) and slope are recorded but not applied again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Gain and slope
+     - Third-order term
+     - Noise
+   * - LNA, antenna EMF to gm bases
+     - .ac at 24 GHz with the balun and mixer as load, at vdd and 50 mV lower
+     - 5 ns transients at -40 and -25 dBm, LO off
+     - .noise at 24 GHz
+   * - Mixer, gm bases to IF nodes
+     - one transient turned 90 degrees in RF phase halfway, G1 and G2 solved from the two drives, slope from a record 50 mV low
+     - a 5 ns record at the drive that -25 dBm gives
+     - .noise at 8 GHz with the quad held switched, an estimate
+   * - IF buffer, IF nodes to 100 ohm
+     - .ac at 8 GHz with a current injected at the IF nodes, two supplies
+     - from the same mixer records
+     - its devices in the same noise run
+
+The two-tone record uses tones at 24.0 and 24.25 GHz over -60 to -20 dBm, fits the five lowest levels and refuses an IM3 slope more than 0.2 from 3 dB/dB. It reads the upper IM3 product, because the lower one coincides with the upper tone's image. The chirp record sweeps 24.0 to 24.25 GHz in 50 us with one target at a 5 MHz beat and 20 mV of 1 MHz supply ripple, and reads the larger ripple sideband against the beat tone. It agrees with the closed form |s| a/2 within 0.02 dB at every corner that ran.
+
+The table gives the model against the transistor chain (``signoff sim sweeps/furlrx_model.toml model``, mixer and LO buffer extracted, the other blocks schematics, before the cascaded noise bench's last change, which the model does not use).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain (dB)
+     - Chain gain (dB)
+     - Difference (dB)
+     - IIP3 (dBm)
+     - Ghost sideband (dBc)
+   * - tt
+     - 13.58
+     - 13.33
+     - 0.25
+     - -15.02
+     - -67.5
+   * - ss_cold
+     - 10.63
+     - 10.31
+     - 0.32
+     - -15.39
+     - -55.7
+   * - ss_hot
+     - 9.31
+     - 8.95
+     - 0.36
+     - -12.47
+     - -61.8
+   * - ff_hot
+     - 15.62
+     - 15.50
+     - 0.12
+     - -13.86
+     - -62.7
+
+The model reads 0.12 to 0.36 dB above the chain, and about half of that is the LNA alone, whose gain in the -40 dBm transient reads 0.15 to 0.38 dB under its .ac gain. At tt the model's compression at -25 dBm is 0.705 dB against the transistors' 0.678 dB (``chain_p1db``). The model's ghost sideband lies 0.07 dB from ``chain_supply.ghost_dbc`` at tt (-67.49 against -67.42 dBc) and at ss_hot (-61.83 against -61.76 dBc). There is no transistor two-tone run, so the model's IIP3 has no transistor figure beside it.
+
+At ff_cold the model bench gives no figure. The LNA and IF buffer deck's Newton solution ran for over 20 minutes in gmin stepping, and a cold-start transient read the LNA's .ac gain 0.38 dB low at tt and gave a spurious -48.6 dBc ghost at ff_cold, so it is not used. The bench therefore sits in ``sweeps/furlrx_model.toml`` and not yet in the sign-off. The planted fault there (the IF buffer's sink feed taken from vcc) reads a model ghost of -51.2 dBc at tt against -53 dBc, with the model still within 0.25 dB of the chain.
+
+Noise and linearity budget
+--------------------------
+
+``make budget`` reads the model bench's block figures (build/blocks.json, left by ``make model``) and cascades them in Tcl. At tt (``make model CORNER=tt``, mixer and LO buffer extracted) it prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Gain (dB)
+     - NF (dB)
+     - IIP3 at the antenna port (dBm)
+   * - LNA, antenna EMF to gm bases
+     - 14.74
+     - 3.19
+     - -8.93
+   * - Mixer, gm bases to IF nodes
+     - -1.35
+     - 20.54
+     - -12.80
+   * - IF buffer, IF nodes to 100 ohm
+     - -2.79
+     - 6.83
+     - -7.69
+
+The cascaded noise figure is 7.80 dB, inside the stretch row's 8 dB at tt, and the cascaded IIP3 is -15.15 dBm with the blocks' third-order terms taken in phase (the model's own, with their phases, gives -15.02 dBm). The mixer holds the noise figure where it is. Its 20.5 dB, referred to a 50 ohm source at the gm bases, is mostly the on quad device's own noise, which reaches the IF through the fold network near its series resonance at 8 GHz, and the LNA's 14.7 dB of voltage gain leaves it 3.8 of the cascade's noise factor of 6.0. The mixer's noise is a frozen-quad estimate, so the cascade is one too. The LNA's IIP3 and the mixer's share the linearity about equally. The other corners were not run through ``make budget``, and at ss_hot the ``cascade_noise`` estimate reads 10.7 dB.
+
 Run time
 --------
 

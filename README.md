@@ -82,6 +82,8 @@ Set up and run the whole sign-off:
 | `make crossings` | lna_sp, chain and startup at the four crossing corners of sweeps/furlrx_crossings.toml, the figures in build/crossings/ and a table in build/crossings_table.rst |
 | `make extract` | `signoff extract` of both drawn cells, with each MOS's fingers merged into one device by layout/merge_fingers.py, into build/extracted/ |
 | `make settle` | one 40 ns chain record per corner, with the gain read over windows ending at 2.5 to 40 ns |
+| `make model CORNER=tt` | the model bench of sweeps/furlrx_model.toml at one corner: the block decks, the transistor chain beside them and the complex-baseband model, with cg_db, cg_chain_db, cg_error_db, iip3_dbm, ghost_dbc and nf_db; it copies the block figures to build/blocks.json and prints the block table |
+| `make budget` | the Friis noise cascade and the IIP3 cascade (Tcl, tools/budget.tcl) from build/blocks.json, with each block's gain, noise figure and IIP3 and the corner and run they come from; it fails when the figures are missing or older than the cells, the model or the extraction |
 
 ## Layout
 
@@ -104,6 +106,7 @@ The mixer (627 by 113 um) and the LO buffer (140 by 117 um) are drawn with Magic
 | lna_kick | kick_decay_ratio | a bias kick with no RF, ringing must decay |
 | startup | core_ua, vce_max_v, core_settle_pct | supply ramps of 100 ns, 10 us and 1 ms from discharged nodes, each run on 3 us past its end, also at 1.58 V with every process |
 | cascade_noise | nf_estimate_db | band by band from .noise with the quad frozen, over the transient conversion gain, an estimate |
+| model | cg_db, cg_chain_db, cg_error_db, iip3_dbm, ghost_dbc, nf_db and each block's gain and noise figure | command bench (python3 -m model.bench) in sweeps/furlrx_model.toml, outside the sign-off: .ac, .noise and short transients of each block in its real surroundings, the chain at -40 dBm beside them, and the complex-baseband model run from the block parameters alone |
 | chain_settle | cg and power over windows ending at 2.5 to 40 ns | one 40 ns chain record, outside the sign-off |
 | power (furlrx_mixer, furlrx_lo_buffer) | power_mw | the drawn cell alone on its own supply, with its real bias, LO and load |
 
