@@ -10,12 +10,7 @@ foreach phase 0 90
   alterparam rf_phase=$phase
   reset
 
-  * solve the operating point by a transient from a cold start
-  * Newton, gmin and source stepping find the whole chain's DC point only by chance (they failed
-  * at ff_cold with the extracted core), and a failed attempt leaves NaN in an HBT thermal node,
-  * which KLU cannot factor. A 4 us start from zero with every source on ends within a microvolt
-  * of the DC solution and takes the bias core through its own start-up. Steps of 1 ns failed
-  * at ss_hot on the lowered supply. Reset clears optran.
+  * solve the operating point by a cold-start transient, as chain_fixture.sp explains
   optran 0 0 0 0.2n 4u 0
   tran 0.5p 10n 0 0.5p
   write chain_low_p{$phase}.raw

@@ -11,8 +11,8 @@ from measure.rawfile import RawFileError, read_raw
 # corner), so the small-signal benches check the point they linearise about.
 LEAST_NODES = 10
 
-# Magic ties a metal island with no device terminal to ground through 1e15 ohm, so its level
-# is the charge that coupling left on it and has no operating point to compare.
+# Magic writes each rsil body as a net with no device terminal, tied to ground through 1e15 ohm,
+# so its level is the charge that coupling left on it and has no operating point to compare.
 FLOATING = re.compile(r"^rfloat\S*\s+(\S+)\s+0\s+1e15\s*$", re.IGNORECASE)
 
 
