@@ -70,11 +70,14 @@ sim: extract
 	done
 
 # each block's shortest bench where the ranges cross, outside the sign-off
+# The table is written even when a run failed, and the target then fails.
 crossings: extract
 	@mkdir -p build
+	@status=0; \
 	signoff sim sweeps/furlrx_crossings.toml $(CROSSING_BENCHES) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') \
-		--samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
-	$(PYTHON) tools/crossings_table.py build/crossings.log $(CROSSINGS) | tee build/crossings_table.rst
+		--samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log || status=1; \
+	$(PYTHON) tools/crossings_table.py build/crossings.log $(CROSSINGS) | tee build/crossings_table.rst || status=1; \
+	exit $$status
 
 # one long chain record per corner, against the chain window
 settle: extract
@@ -85,7 +88,7 @@ settle: extract
 # complex-baseband model against the transistor chain at one corner
 model: extract
 	@mkdir -p build
-	signoff sim sweeps/furlrx_model.toml model --corner $(CORNER) --samples 0 --out build/model
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
 	@cp build/model/spec/model/$(CORNER)/blocks.json build/blocks.json
 	$(PYTHON) -m model.show build/blocks.json
 

@@ -40,43 +40,15 @@ btemper celsius 0 v=temper
 .option method=gear reltol=1e-4
 
 .control
-* confirm the operating point against a power-up transient, RF and LO off
+* operating point with the RF and LO off, on Newton's point from the cold-start nodeset
 alterparam sources_on=0
 reset
-
-* solve the idle chain's operating point by a 4 us transient from zero
-* Dynamic gmin stepping ran for over ten minutes at ff_cold, and ten fixed steps with ngspice's
-* own fallback transient failed at tt.
-optran 0 0 0 0.2n 4u 0
 op
 write op.raw
 let supply = v(vcc)
 set supply_v = $&supply
-alter @vvcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
-tran 1n 2.6u 0 2n uic
-write settle.raw
-alter @vvcc[pwl] = [ 0 $supply_v 1 $supply_v ]
-alterparam sources_on=1
-
-* convert at RF phases 0 and 90 degrees
-foreach phase 0 90
-  alterparam rf_phase=$phase
-  reset
-
-  * solve the running chain's operating point by a 4 us transient from zero
-  * With the RF and LO sources in, Newton's method and gmin stepping stalled at ff_cold.
-  optran 0 0 0 0.2n 4u 0
-  save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat) v(xdut.xmix.base_p) v(xdut.xmix.base_n) v(celsius)
-  tran 0.5p 10n 0 0.5p
-  write chain_cascade_p{$phase}.raw
-end
 
 * noise with the LO off and the quad balanced
-* Newton's point stalled for 20 minutes at ff_cold and fell back to a wrong state at ss_cold, so
-* the noise runs start from a transient too. With the quad forced, that start reads the frozen
-* gain about 3 dB under Newton's point at tt (10.9 against 14.0 dB), so the estimate is rougher.
-reset
-optran 0 0 0 0.2n 4u 0
 noise v(if_p,if_n) vrf lin 3 8e9 40e9 1
 * step back from the integrated plot to the spectra
 setplot previous
@@ -103,6 +75,32 @@ set transferplot = $curplot
 setplot $switched
 let if_transfer = {$transferplot}.transfer
 write cascade_switched.raw
+alter iforce_p dc = 0
+alter iforce_n dc = 0
+alter vrf acmag = 1
+alter iinject acmag = 0
+
+* convert at RF phases 0 and 90 degrees
+alterparam sources_on=1
+foreach phase 0 90
+  alterparam rf_phase=$phase
+  reset
+  save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat) v(xdut.xmix.base_p) v(xdut.xmix.base_n) v(celsius)
+  tran 0.5p 10n 0 0.5p
+  write chain_cascade_p{$phase}.raw
+end
+
+* power-up transient for the operating-point check, run last
+* ngspice 45 writes into freed memory when an operating point is solved after a transient.
+* The ramp starts from the operating point at 0 V, because with uic ngspice would start from
+* the nodeset's voltages.
+alterparam sources_on=0
+reset
+alter vvcc dc = 0
+alter @vvcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
+save all
+tran 1n 2.6u 0 2n
+write settle.raw
 
 echo "nf_is_estimate = 1"
 .endc

@@ -11,6 +11,10 @@ xfold fold_p fold_n vcc 0 fold_coils
 * The flat PWL is there for the power-up transient of the operating-point check.
 vcc vcc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
+* At the default reltol, Newton's point left the resting quad's collectors 1.6 mV from the
+* settled power-up transient (ss_bcs_cold), and that transient stopped on a quad device at ff_wcs_hot.
+.option method=gear reltol=1e-4
+
 * source resistor kept silent, its noise is added at 290 K below
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0

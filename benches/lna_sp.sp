@@ -29,6 +29,10 @@ iemitter 0 xdut.cascode dc 0 ac 0
 vcc vcc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vlna vcc_lna 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
+* At the default reltol, Newton's point left the resting quad's collectors 1.6 mV from the
+* settled power-up transient (ss_bcs_cold), and that transient stopped on a quad device at ff_wcs_hot.
+.option method=gear reltol=1e-4
+
 .control
 * bias point, kept for the operating-point check
 op

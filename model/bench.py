@@ -10,6 +10,7 @@ import time
 import numpy as np
 
 from measure import chain as chain_measure
+from measure import nodeset
 from measure.cascade import device_psd
 from measure.rawfile import read_raw
 from model import params, records
@@ -76,8 +77,8 @@ class Simulator:
             handle.write(text)
         return path
 
-    def start(self, name, values):
-        path = self.deck(name, values)
+    def start(self, name, values, path=None):
+        path = path or self.deck(name, values)
         log = open(os.path.join(self.folder, f"{name}.log"), "w")
         progress(f"model: ngspice {name}.sp")
         process = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=log,
@@ -113,6 +114,20 @@ class Simulator:
 
     def run(self, name, values):
         return self.finish(self.start(name, values))
+
+    def run_seeded(self, name, values):
+        """Run a deck on Newton's operating point, seeded by its circuit's cold-start transient."""
+        path = self.deck(name, values)
+        with open(path) as handle:
+            text = handle.read()
+        title, rest = text.split("\n", 1)
+        try:
+            seed = nodeset.write_nodeset(nodeset.circuit_part(text), self.folder, name)
+        except nodeset.NodesetError as error:
+            raise BenchError(str(error)) from error
+        with open(path, "w") as handle:
+            handle.write(f"{title}\n.include {seed}\n{rest}")
+        return self.finish(self.start(name, values, path))
 
     def run_started(self, name, values, records):
         """Run a deck whose records each start from optran, with a finer step where one fails."""
@@ -172,7 +187,7 @@ def separate(rf_zero, if_zero, rf_quarter, if_quarter):
 
 
 def static_blocks(simulator, vdd):
-    figures = simulator.run("static", {"VDD": f"{vdd:.6g}"})
+    figures = simulator.run_seeded("static", {"VDD": f"{vdd:.6g}"})
     lna_nominal, lna_lowered = complex_figure(figures, "lna_nom"), complex_figure(figures, "lna_low")
     if_nominal, if_lowered = complex_figure(figures, "if_nom"), complex_figure(figures, "if_low")
     waves = read_raw(os.path.join(simulator.folder, "static_noise.raw"), min_points=1)

@@ -10,7 +10,7 @@ rrf rf_port rf_in 50 noisy=0
 
 * blocks as in cells/furlrx.sp with the LO buffer left out and the quad's LO inputs on vcc,
 * as in benches/lna_sp.sp, so the quad rests balanced
-* Newton's point is kept. After an optran start the LNA's .ac gain read 0.38 dB low at tt.
+* The bench seeds Newton's point with the node voltages of a cold-start transient.
 vvcc vcc 0 dc {vdd}
 xbias vcc 0 ib_lna ib_mix ib_lo ib_if bias
 xlna rf_in lna_out vcc 0 ib_lna lna
