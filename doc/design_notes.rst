@@ -233,7 +233,9 @@ The sink Vce of the IF followers in the chain at -40 dBm, over the last nanoseco
 Operating points of the small-signal benches
 --------------------------------------------
 
-At -40 C on the slow corner ngspice's DC solution fails, and the operating point comes from its pseudo-transient fallback. A nodeset on the bias core made the DC solution fail sooner, because the trouble lies in the cold HBTs' thermal nodes and not in the core's state. Each small-signal bench (``lna_sp``, ``lna_noise``, ``cascade_noise``) therefore writes its operating point, runs the same circuit through a 100 ns supply ramp from 0 V and 2.5 us beyond, and ``measure.opcheck`` prints the largest difference of any node voltage between the two (``op_drift_mv``). The project's rows hold it to 0.5 mV, which is 2 % of an HBT's current if it falls across one junction. It read 0.04 to 0.12 mV at tt and ss_cold (runs under ``work/me/op_tt`` and ``op_ss_cold`` of the schematic). The power-up transient runs after the bench's last operating point, and the check leaves out the extraction's floating rsil bodies (see the drawn core below). With the extracted core, ``lna_sp`` read 0.06 to 0.20 mV and ``lna_noise`` 0.06 to 0.10 mV over the five corners in the sign-off run of commit c3e4b98.
+Newton's method finds the chain's DC point only by chance with the extracted core. It stalled in gmin stepping for over 20 minutes at ff_cold and fell back to a wrong state at ss_cold. ngspice's cold-start transient (``optran``, 4 us from zero at 0.2 ns steps) finds it at every corner, and the chain decks start each transient from it. An ``.ac`` or ``.noise`` run after ``optran`` reads wrong, though. On the model's LNA deck at tt the two starts gave the same node voltages within 60 uV, yet the LNA's 24 GHz gain read 1.4 dB lower after ``optran``, and the cascaded noise bench's frozen quad read 3 dB lower. The small-signal runs therefore stay on Newton's point, and ``measure/nodeset.py`` seeds it (runs under ``work/stt`` at tt and ``work/sffc`` at ff_cold). It runs the bench's circuit through the cold-start transient, writes the node voltages with ``wrnodev``, and runs the bench with them as ``.nodeset`` cards, so Newton starts next to the answer. The model's LNA and IF buffer deck (``model/decks/static.sp``) and ``cascade_noise`` run this way. At tt the seeded deck gives every printed figure of the unseeded one to the last digit, and at ff_cold it solves in 2 s.
+
+Each small-signal bench (``lna_sp``, ``lna_noise``, ``cascade_noise``) writes its operating point, runs the same circuit through a 100 ns supply ramp from 0 V and 2.5 us beyond, and ``measure.opcheck`` prints the largest difference of any node voltage between the two (``op_drift_mv``). The project's rows hold it to 0.5 mV, which is 2 % of an HBT's current if it falls across one junction. The power-up transient runs after the bench's last operating point, because ngspice 45 writes into freed memory when an operating point is solved after a transient. In ``cascade_noise`` the ramp starts from the operating point at 0 V rather than with ``uic``, because with ``uic`` ngspice starts from the nodeset's voltages. The check leaves out the extraction's floating rsil bodies (see the drawn core below). ``lna_sp`` and ``lna_noise`` solve Newton's point unseeded at reltol 1e-4. At the default reltol the resting quad's collectors sat 1.6 mV from the settled transient at the ss_bcs_cold crossing.
 
 Reading the IF phasor
 ---------------------
@@ -293,7 +295,7 @@ Crossings
 
 The crossing corners are in ``sweeps/furlrx_crossings.toml``: ss_cold_high (slow MOS, wcs passives and HBTs, -40 C, 1.58 V), ff_hot_low (fast, bcs, 105 C, 1.43 V), ss_bcs_cold (slow MOS with bcs passives and HBTs, -40 C, 1.43 V) and ff_wcs_hot (fast MOS with wcs passives and HBTs, 105 C, 1.58 V). The LNA's shortest bench is ``lna_sp``, the bias's is ``startup``, and the mixer, LO buffer and IF buffer have only the chain. ``make crossings`` runs the three benches at the four corners with the mixer and LO buffer extracted and writes the table below through ``tools/crossings_table.py``, which marks a failed run and exits with an error when one failed.
 
-The table comes from one ``make crossings`` run (``build/crossings``) on the extracted core. That run came before the last changes to the benches' operating points: lna_sp then solved its operating points by a 1 ns cold-start transient, and the chain by Newton's method.
+The table comes from one ``make crossings JOBS=2`` run (``build/crossings``) of commit e33913c on the extracted core, with the benches' operating points as committed: lna_sp on Newton's point at reltol 1e-4, and the chain from its cold-start transient.
 
 .. list-table::
    :header-rows: 1
@@ -305,67 +307,85 @@ The table comes from one ``make crossings`` run (``build/crossings``) on the ext
      - ss_bcs_cold
      - ff_wcs_hot
    * - lna_sp
-     - S11 worst (dB)
-     - -18.55
-     - failed
-     - -13.18
-     - failed
+     - s11_max_db
+     - -18.39
+     - -17.49
+     - -12.86
+     - -12.34
    * - lna_sp
-     - Rollett K least
-     - 8.58
-     - failed
-     - 7.09
-     - failed
+     - k_min
+     - 9.015
+     - 6.164
+     - 7.274
+     - 9.264
    * - lna_sp
-     - Q1 current (mA)
-     - 3.31
-     - failed
-     - 4.32
-     - failed
+     - delta_max
+     - 0.7337
+     - 0.7342
+     - 0.7344
+     - 0.7336
    * - lna_sp
-     - Operating point drift (mV)
-     - 0.18
-     - failed
-     - 0.08
-     - failed
+     - ze_min_ohm
+     - 4.836
+     - 4.746
+     - 3.764
+     - 6.264
+   * - lna_sp
+     - q1_ma
+     - 3.313
+     - 4.792
+     - 4.325
+     - 3.283
+   * - lna_sp
+     - op_drift_mv
+     - 0.07247
+     - 0.05404
+     - 0.0002486
+     - 0.04428
    * - chain
-     - Conversion gain (dB)
-     - 11.42
-     - 16.57
-     - failed
-     - 10.22
+     - cg_db
+     - 10.38
+     - 15.44
+     - 13.77
+     - 9.365
    * - chain
-     - Image (dBc)
-     - -50.8
-     - -52.2
-     - failed
-     - -52.9
+     - image_dbc
+     - -53.38
+     - -57.3
+     - -48.62
+     - -54.3
    * - chain
-     - Power (mW)
-     - 21.24
-     - 31.25
-     - failed
-     - 26.51
+     - power_mw
+     - 21.37
+     - 31.41
+     - 24.62
+     - 26.69
    * - chain
-     - Vce worst (V)
-     - 1.337
-     - 1.247
-     - failed
-     - 1.437
+     - vce_max_v
+     - 1.342
+     - 1.243
+     - 1.208
+     - 1.422
+   * - chain
+     - core_ua
+     - 21.32
+     - 29.75
+     - 28.08
+     - 22.37
    * - startup
-     - Vce worst (V)
-     - 1.424
+     - vce_max_v
+     - 1.422
      - 1.275
-     - 1.417
+     - 1.415
      - 1.341
    * - startup
-     - Core current (uA)
+     - core_ua
      - 21.32
      - 29.75
      - 28.08
      - 22.37
 
-Every row that got a figure is met. At 1.58 V the start-up's worst Vce is 1.432 V (ss_bcs_cold). The chain at ss_bcs_cold failed on its chance operating point, which the chain decks now take from a cold-start transient. lna_sp at the two hot crossings failed with 1 ns steps in that transient. With 0.2 ns steps, ff_hot_low read -24.77 dB of S11, K of at least 10.55 and 0.08 mV of drift in a single run, and at ff_wcs_hot its power-up check transient stopped at 126 ns with "timestep too small" on a quad device. lna_sp now keeps Newton's point. The crossings have not been run again on the benches as committed, and they stay listed as open.
+Every row is met at every crossing, and every run gave its figures. At 1.58 V the start-up's worst Vce is 1.431 V (ss_bcs_cold). In the run before it, lna_sp at the default reltol left 1.6 mV of drift at ss_bcs_cold on the resting quad's collectors, and its power-up check transient stopped with "timestep too small" at ff_wcs_hot. Both came right with reltol 1e-4 and the gear method.
 
 ngspice 45 writes into freed memory when an operating point is solved after a transient in lna_sp's circuit (found with valgrind at ss_bcs_cold), and crashes with exit -11 where the memory layout allows. The power-up check transient of every small-signal bench therefore runs after all of its operating points.
 
@@ -641,7 +661,7 @@ Whole chain
 * The start-up bench first stopped at the end of each ramp and read at most 1.437 V. Run on for twice the ramp plus 500 ns, it shows the blocks settling after the supply: at ff_cold the quad sinks pull the quad emitters to ground about 45 ns after a 100 ns ramp while the quad bases are still rising, so the quad carries 1.578 V, and at ff_hot an IF follower reaches 1.572 V about 260 ns after the ramp. Both are fixed by bringing the bases up before the sinks (mixer and IF buffer above).
 * ngspice's ``vecmax(a, b)`` forms a complex number, so the first start-up bench read Vce too low. Vce is now taken by one script over every npn13G2 of the flattened netlist, in every transient.
 
-* With the extracted core, the chain's DC operating point failed at ff_cold with either solver: Newton's method, gmin stepping and source stepping all failed, and the transient fallback stopped with "timestep too small" and a NaN on an HBT thermal node. The same failure had stopped chain_supply at ss_cold on the schematic. Every chain transient now starts from a 4 us transient from zero at a 1 ns step (ngspice's ``optran 0 0 0 1n 4u 0``), which also takes the bias core through its own start-up. That start was tried first in ``lna_sp`` too, where ngspice then crashed (exit -11) in its ``sp`` analysis at tt, and in ``cascade_noise``, whose frozen-quad noise run then read 1.0 dB of gain at ff_hot against 15.5 dB from the transients. The small-signal benches therefore keep Newton's point. In ``lna_sp`` the second operating point of the LNA's own supply step stalled dynamic gmin stepping for over ten minutes at ff_cold, so that step runs in a bench of its own (``lna_supply``) outside the sign-off. In ``cascade_noise`` the first operating point stalled the same way at ff_cold after the LO buffer pair grew to eight cells a side. Ten fixed gmin steps with ngspice's own fallback failed at tt, and the same bound in ``lna_noise`` left 7.6 mV of drift at ss_cold. ``cascade_noise`` therefore takes every operating point from the cold-start transient, its noise runs included, after Newton's point for the noise runs stalled for 20 minutes at ff_cold and fell back at ss_cold to a state whose frozen-quad gain read 5.96 dB against 10.31 dB. With the quad forced, the cold start reads the frozen gain about 3 dB under Newton's point at tt (10.9 against 14.0 dB, against 13.3 dB from the transients), so the cascaded estimate, a stretch figure, is rougher than before: 6.4 dB at tt and 5.1 dB at ff_cold from the cold start, against 7.0 dB at tt from Newton's point. At ss_hot the cold start read the frozen gain at 5.81 dB against 8.95 dB from the transients, which the bench's script refuses, so the bench gives no figure there and its operating-point row stands open.
+* With the extracted core, the chain's DC operating point failed at ff_cold with either solver: Newton's method, gmin stepping and source stepping all failed, and the transient fallback stopped with "timestep too small" and a NaN on an HBT thermal node. The same failure had stopped chain_supply at ss_cold on the schematic. Every chain transient now starts from a 4 us transient from zero at a 1 ns step (ngspice's ``optran 0 0 0 1n 4u 0``), which also takes the bias core through its own start-up. That start was tried first in ``lna_sp`` too, where ngspice then crashed (exit -11) in its ``sp`` analysis at tt, and in ``cascade_noise``, whose frozen-quad noise run then read 1.0 dB of gain at ff_hot against 15.5 dB from the transients. The small-signal benches therefore keep Newton's point. In ``lna_sp`` the second operating point of the LNA's own supply step stalled dynamic gmin stepping for over ten minutes at ff_cold, so that step runs in a bench of its own (``lna_supply``) outside the sign-off. In ``cascade_noise`` the first operating point stalled the same way at ff_cold after the LO buffer pair grew to eight cells a side. Ten fixed gmin steps with ngspice's own fallback failed at tt, and the same bound in ``lna_noise`` left 7.6 mV of drift at ss_cold. ``cascade_noise`` then took every operating point from the cold-start transient, its noise runs included. With the quad forced, that start read the frozen gain about 3 dB under Newton's point at tt, and at ss_hot 5.81 dB against 8.95 dB from the transients, which the bench's script refused. The cause is ngspice's small-signal analyses after ``optran``, which read wrong on unchanged node voltages (see the operating points of the small-signal benches). The bench now seeds Newton's point with the cold start's node voltages (``measure/nodeset.py``) and reads 7.03 dB at tt and 10.71 dB at ss_hot, as Newton's point alone did where it converged. The model's LNA and IF buffer deck, which had found no point at ff_cold, runs the same way.
 * Removing the rsil bodies' floating nets from the extracted netlist did not help the DC solution at ff_cold, so they stay, and only the operating-point check leaves them out.
 
 Cascaded noise estimate

@@ -80,8 +80,8 @@ The plan of furlrx was reviewed before design work started, by reading it agains
    * - C1
      - moderate
      - G1 is complex, but the supply row compares only its size. On a 50 mV step the gm collectors follow vcc and their Cbc moves about 1%, which can turn the phase of a Q = 3 fold node by about 0.9 degrees while its amplitude barely moves. One degree over the chain gives, with 20 mV of ripple, a sideband near -49 dBc that the 0.1 dB row passes.
-     - The chain's supply bench also prints the phase change of G1 and the ghost sideband level worked out from the complex change of G1 (``chain_supply.ghost_dbc``), and the model is to take the complex slope for its ripple record. The 0.1 dB row stays.
-     - the project's row supply_ghost_sideband (``chain_supply.ghost_dbc`` at most -53 dBc) and ``chain_supply.phase_shift_deg`` at every corner
+     - The chain's supply bench also prints the phase change of G1 and the ghost sideband level worked out from the complex change of G1 (``chain_supply.ghost_dbc``), and the model takes the complex slope for its ripple record. The 0.1 dB row stays.
+     - the project's rows supply_ghost_sideband (``chain_supply.ghost_dbc`` at most -53 dBc) and model_ghost_sideband (``model.ghost_dbc``, the model's chirp record with the complex supply slope), and ``chain_supply.phase_shift_deg`` at every corner
    * - C2
      - moderate
      - The gm pair's collectors sit at vcc through coils and their emitters only I Rdeg above ground (about 80 mV at -40 C), so their Vce reaches 1.50 V at ff_cold before any signal, and passes it at -25 dBm input where no run measured Vce.
@@ -130,8 +130,8 @@ The first circuit, with every block on transistors, was read again against the s
    * - R19
      - moderate
      - At the cold slow corner every bench's operating point came from ngspice's pseudo-transient fallback, which no DC solution confirms.
-     - Each small-signal bench compares its operating point with the state 2.5 us after a 100 ns supply ramp, node by node, and holds the difference to 0.5 mV. The chain benches take theirs from a 4 us transient from zero (optran), because the DC solution of the whole chain with the extracted core also failed at ff_cold and ss_cold.
-     - the project's rows lna_sp_operating_point, lna_noise_operating_point and cascade_noise_operating_point
+     - Each small-signal bench compares its operating point with the state 2.5 us after a 100 ns supply ramp, node by node, and holds the difference to 0.5 mV. The chain benches take theirs from a 4 us transient from zero (optran), because the DC solution of the whole chain with the extracted core also failed at ff_cold and ss_cold. ``.ac`` and ``.noise`` read wrong after optran, so ``cascade_noise`` and the model's LNA and IF buffer deck solve Newton's point with the node voltages of that transient as nodesets.
+     - the project's rows lna_sp_operating_point, lna_noise_operating_point and cascade_noise_operating_point, and the model bench's agreement with the chain at ff_cold
    * - R20
      - moderate
      - The phasor's straight-line interpolation turned the 40 GHz RF + LO line into -78 dBc of image, so ``chain.image_dbc`` read the measurement.

@@ -22,6 +22,10 @@ WINDOW_PERIODS = 8
 CHAIN_STOP = 10e-9
 SETTLE_ENDS = (2.5e-9, 8e-9, 10e-9, 16e-9, 40e-9)
 
+# two tones 250 MHz apart, read over 8 ns, which holds whole periods of every line
+TONE_SPACING = 250e6
+TWO_TONE_SPAN = 8e-9
+
 # The PTAT core sits near 55 mV on its rsil when it runs. A failed operating point falls
 # back to a transient start, which can leave the self-biased core off, so such a run is refused.
 CORE_NODE = "v(xdut.xbias.ptat)"
@@ -118,6 +122,43 @@ def gains_of(zero, quarter, tag, end=None):
     }
 
 
+def dbm_of_emf(emf):
+    """Power available from a 50 ohm source of this EMF amplitude, in dBm."""
+    return 10 * math.log10(abs(emf) ** 2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+def two_tone(run):
+    """Per-tone source level (dBm), the upper tone's IF amplitude and the upper IM3 product's.
+
+    The lower IM3 product at 7.75 GHz coincides with the upper tone's 2LO - RF image, so the
+    upper one at 8.5 GHz is read."""
+    time, waves = run.waves["time"], run.waves
+
+    def line(value, frequency):
+        return abs(phasor(time, value, frequency, periods=round(TWO_TONE_SPAN * frequency)))
+
+    output = waves["v(if_p)"] - waves["v(if_n)"]
+    source = line(waves["v(rf_src)"], F_RF + TONE_SPACING)
+    fundamental = line(output, F_IF + TONE_SPACING)
+    product = line(output, F_IF + 2 * TONE_SPACING)
+    if source == 0 or fundamental == 0:
+        raise ValueError(f"{run.path}: no upper tone")
+    return dbm_of_emf(source), fundamental, product
+
+
+def intercept(low, high):
+    """IM3 in dBc at each level, the input intercept from each, and the IM3 slope in dB/dB."""
+    figures = {}
+    for tag, (level, fundamental, product) in (("low", low), ("high", high)):
+        ratio = 20 * math.log10(max(product, 1e-30) / fundamental)
+        figures[f"im3_{tag}_dbc"] = ratio
+        figures[f"iip3_{tag}_dbm"] = level - ratio / 2
+    if high[0] - low[0] < 1:
+        raise ValueError("the two tone levels lie less than 1 dB apart")
+    figures["im3_slope_db_per_db"] = 20 * math.log10(max(high[2], 1e-30) / max(low[2], 1e-30)) / (high[0] - low[0])
+    return figures
+
+
 def hbt_vce(folder, runs, root):
     return worst_over(folder, [run.waves for run in runs], root)
 
@@ -128,7 +169,7 @@ def report(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["chain", "p1db", "supply", "settle"])
+    parser.add_argument("mode", choices=["chain", "p1db", "supply", "settle", "two_tone"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--root", default=os.getcwd())
     parser.add_argument("--ripple-mv", type=float, default=20.0)
@@ -152,6 +193,11 @@ def main(argv=None):
             report("cg_low_db", small["cg_db"])
             report("cg_high_db", large["cg_db"])
             report("compression_db", small["cg_db"] - large["cg_db"])
+        report("vce_max_v", hbt_vce(folder, runs, arguments.root))
+    elif arguments.mode == "two_tone":
+        runs = [Run(os.path.join(folder, f"chain_tone_{tag}.raw")) for tag in ("low", "high")]
+        for name, value in intercept(two_tone(runs[0]), two_tone(runs[1])).items():
+            report(name, value)
         report("vce_max_v", hbt_vce(folder, runs, arguments.root))
     elif arguments.mode == "settle":
         settle = gains(folder, "settle")

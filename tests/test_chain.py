@@ -289,3 +289,61 @@ def test_headroom_without_mos_fails(tmp_path):
     make_folder(tmp_path, ["nom"], [0.1])
     with pytest.raises(ValueError):
         headroom.main([str(tmp_path), "chain_nom_p0.raw", "--root", ROOT])
+
+
+# two-tone records
+
+def write_two_tone(path, dbm, im3_dbc, gain=4.0):
+    time = np.arange(0, 14e-9 + 0.25e-12, 0.5e-12)
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+    fundamental = gain * emf
+    if_diff = (tone(time, fundamental, 8e9, 0) + tone(time, fundamental, 8.25e9, 30)
+               + tone(time, fundamental * 10 ** (im3_dbc / 20), 8.5e9, 70))
+    write_raw(path, {
+        "time": time,
+        "v(rf_src)": tone(time, emf, 24e9, 0) + tone(time, emf, 24.25e9, 0),
+        "v(if_p)": 0.6 + if_diff / 2,
+        "v(if_n)": 0.6 - if_diff / 2,
+        "v(vcc)": np.full_like(time, 1.5),
+        "i(vvcc)": np.full_like(time, -0.02),
+        "v(xdut.xbias.ptat)": np.full_like(time, 0.055),
+        chain.CORE_CURRENT: np.full_like(time, 25e-6),
+    })
+
+
+def two_tone_folder(folder, low_dbc, high_dbc):
+    (folder / "run.sp").write_text("two-tone case\nxq1 vcc if_p 0 0 npn13G2\nxq2 vcc if_n 0 0 npn13G2\n.end\n")
+    write_two_tone(folder / "chain_tone_low.raw", -40, low_dbc)
+    write_two_tone(folder / "chain_tone_high.raw", -35, high_dbc)
+
+
+def test_two_tone_intercept_and_slope(tmp_path, capsys):
+    # -50 dBc at -40 dBm a tone puts the intercept 25 dB higher, and -40 dBc at -35 dBm is 3 dB/dB
+    two_tone_folder(tmp_path, -50, -40)
+    assert chain.main(["two_tone", "--folder", str(tmp_path), "--root", ROOT]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["im3_low_dbc"]) == pytest.approx(-50, abs=0.05)
+    assert float(figures["iip3_low_dbm"]) == pytest.approx(-15, abs=0.05)
+    assert float(figures["iip3_high_dbm"]) == pytest.approx(-15, abs=0.05)
+    assert float(figures["im3_slope_db_per_db"]) == pytest.approx(3, abs=0.02)
+
+
+def test_two_tone_slope_sign(tmp_path, capsys):
+    # IM3 that falls as the tones rise reads a negative slope, not 3 dB/dB
+    two_tone_folder(tmp_path, -40, -55)
+    chain.main(["two_tone", "--folder", str(tmp_path), "--root", ROOT])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["im3_slope_db_per_db"]) == pytest.approx(-2, abs=0.02)
+    assert float(figures["iip3_low_dbm"]) == pytest.approx(-20, abs=0.05)
+
+
+def test_two_tone_missing_record_fails(tmp_path):
+    two_tone_folder(tmp_path, -50, -40)
+    os.remove(tmp_path / "chain_tone_high.raw")
+    with pytest.raises(OSError):
+        chain.main(["two_tone", "--folder", str(tmp_path), "--root", ROOT])
+
+
+def test_two_tone_levels_too_close_fail():
+    with pytest.raises(ValueError):
+        chain.intercept((-40.0, 1.0, 0.01), (-39.5, 1.0, 0.02))
