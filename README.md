@@ -82,7 +82,7 @@ Set up and run the whole sign-off:
 | `make crossings` | lna_sp, chain and startup at the four crossing corners of sweeps/furlrx_crossings.toml, the figures in build/crossings/ and a table in build/crossings_table.rst |
 | `make extract` | `signoff extract` of both drawn cells, with each MOS's fingers merged into one device by layout/merge_fingers.py, into build/extracted/ |
 | `make settle` | one 40 ns chain record per corner, with the gain read over windows ending at 2.5 to 40 ns |
-| `make model CORNER=tt` | the model bench of sweeps/furlrx_model.toml at one corner: the block decks, the transistor chain beside them and the complex-baseband model, with cg_db, cg_chain_db, cg_error_db, iip3_dbm, ghost_dbc and nf_db; it copies the block figures to build/blocks.json and prints the block table |
+| `make model CORNER=tt` | the model bench of signoff/furlrx.toml at one corner: the block decks, the transistor chain beside them and the complex-baseband model, with cg_db, cg_chain_db, cg_error_db, iip3_dbm, ghost_dbc and nf_db; it copies the block figures to build/blocks.json and prints the block table |
 | `make budget` | the Friis noise cascade and the IIP3 cascade (Tcl, tools/budget.tcl) from build/blocks.json, with each block's gain, noise figure and IIP3 and the corner and run they come from; it fails when the figures are missing or older than the cells, the model or the extraction |
 
 ## Layout
@@ -105,12 +105,13 @@ The mixer (627 by 113 um) and the LO buffer (140 by 117 um) are drawn with Magic
 | lna_supply | supply_step_db, supply_step_deg | the LNA's gain and phase into the gm bases for a 50 mV step of its own supply, outside the sign-off |
 | lna_kick | kick_decay_ratio | a bias kick with no RF, ringing must decay |
 | startup | core_ua, vce_max_v, core_settle_pct | supply ramps of 100 ns, 10 us and 1 ms from discharged nodes, each run on 3 us past its end, also at 1.58 V with every process |
-| cascade_noise | nf_estimate_db | band by band from .noise with the quad frozen, over the transient conversion gain, an estimate |
-| model | cg_db, cg_chain_db, cg_error_db, iip3_dbm, ghost_dbc, nf_db and each block's gain and noise figure | command bench (python3 -m model.bench) in sweeps/furlrx_model.toml, outside the sign-off: .ac, .noise and short transients of each block in its real surroundings, the chain at -40 dBm beside them, and the complex-baseband model run from the block parameters alone |
+| cascade_noise | nf_estimate_db, op_drift_mv | band by band from .noise with the quad frozen, over the transient conversion gain, an estimate; a command bench (measure/nodeset.py) that seeds Newton's operating point with a cold-start transient's node voltages |
+| model | cg_db, cg_chain_db, cg_error_db, iip3_dbm, ghost_dbc, nf_db and each block's gain and noise figure | command bench (python3 -m model.bench): .ac, .noise and short transients of each block in its real surroundings, the chain at -40 dBm beside them, and the complex-baseband model run from the block parameters alone |
+| chain_two_tone | im3_low_dbc, im3_high_dbc, iip3_low_dbm, iip3_high_dbm, im3_slope_db_per_db | whole chain with two tones 250 MHz apart at -40 and -35 dBm a tone, the upper IM3 product at 8.5 GHz, outside the sign-off |
 | chain_settle | cg and power over windows ending at 2.5 to 40 ns | one 40 ns chain record, outside the sign-off |
 | power (furlrx_mixer, furlrx_lo_buffer) | power_mw | the drawn cell alone on its own supply, with its real bias, LO and load |
 
-Two products land on the 8 GHz IF, RF - LO and 2LO - RF. Each chain figure therefore comes from two transients at RF phases 0 and 90 degrees, and the IF phasor X, read over the last eight whole IF periods of a 10 ns record through a cubic spline of the simulator's points, gives the wanted gain G1 = (X0 - jX90)/2 and the image G2 = (X0 + jX90)/2. Conversion gain is the transducer gain, IF power into 100 ohm over the power available from the 50 ohm source. The largest Vce is taken over every HBT of the netlist in every transient of the bench. Each chain transient starts from an operating point that a 4 us transient from zero reaches (ngspice's optran), because Newton's method and its stepping find the whole chain's DC point only at some corners. The small-signal benches (lna_sp, lna_noise, cascade_noise) check that their operating point agrees within 0.5 mV on every node with the state reached 2.5 us after a 100 ns supply ramp (op_drift_mv).
+Two products land on the 8 GHz IF, RF - LO and 2LO - RF. Each chain figure therefore comes from two transients at RF phases 0 and 90 degrees, and the IF phasor X, read over the last eight whole IF periods of a 10 ns record through a cubic spline of the simulator's points, gives the wanted gain G1 = (X0 - jX90)/2 and the image G2 = (X0 + jX90)/2. Conversion gain is the transducer gain, IF power into 100 ohm over the power available from the 50 ohm source. The largest Vce is taken over every HBT of the netlist in every transient of the bench. Each chain transient starts from an operating point that a 4 us transient from zero reaches (ngspice's optran), because Newton's method and its stepping find the whole chain's DC point only at some corners. ngspice's .ac and .noise read wrong after that start, so the small-signal benches stay on Newton's operating point, which cascade_noise and the model's LNA and IF buffer deck seed with the node voltages of the same cold start. The small-signal benches (lna_sp, lna_noise, cascade_noise) check that their operating point agrees within 0.5 mV on every node with the state reached 2.5 us after a 100 ns supply ramp (op_drift_mv).
 
 ## Documents
 
