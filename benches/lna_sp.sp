@@ -31,6 +31,8 @@ vlna vcc_lna 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * At the default reltol, Newton's point left the resting quad's collectors 1.6 mV from the
 * settled power-up transient (ss_bcs_cold), and that transient stopped on a quad device at ff_wcs_hot.
+* At reltol 1e-4 each analysis's own operating point ran into gmin stepping, for over 20 minutes
+* at ff_cold, so the bench runs through measure/nodeset.py, which seeds Newton's point.
 .option method=gear reltol=1e-4
 
 .control
@@ -70,9 +72,13 @@ meas ac ze_min_ohm min ze_real
 * confirm the operating point against a power-up transient, run last
 * An operating point solved after a transient made ngspice write into freed memory and crash
 * (exit -11, found with valgrind at ss_bcs_cold), so every operating point comes before it.
+* The ramp starts from the operating point at 0 V, because with uic ngspice would start from
+* the nodeset's voltages.
+alter vcc dc = 0
+alter vlna dc = 0
 alter @vcc[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
 alter @vlna[pwl] = [ 0 0 100n $supply_v 1 $supply_v ]
-tran 1n 2.6u 0 2n uic
+tran 1n 2.6u 0 2n
 write settle.raw
 .endc
 .end
