@@ -18,7 +18,10 @@ CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := lna_sp chain startup
 JOBS ?= 4
 
-.PHONY: check test draw extract layout pictures signoff sim crossings settle model budget
+# commit and date of a run, for the datasheet's figures
+RUN_STAMP = echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes'), $$(date +%F)"
+
+.PHONY: check test draw extract layout pictures signoff sim crossings settle model budget record datasheet
 
 check: test extract signoff
 
@@ -87,8 +90,53 @@ model: extract
 	@mkdir -p build
 	signoff sim sweeps/furlrx_model.toml model --corner $(CORNER) --samples 0 --out build/model
 	@cp build/model/spec/model/$(CORNER)/blocks.json build/blocks.json
+	@$(RUN_STAMP) > build/blocks.run
 	$(PYTHON) -m model.show build/blocks.json
 
 # Friis and IIP3 cascade from the model bench's block figures
 budget:
 	tclsh tools/budget.tcl build/blocks.json $(wildcard cells/*.sp model/*.py model/decks/*.sp build/extracted/*_merged.spice)
+
+# copy the last sign-off run's figures of every configuration into doc/record
+record:
+	$(PYTHON) tools/record.py $(CONFIGS)
+
+# datasheet from doc/record, the model at tt and short benches at tt
+# Each bench's stamp is written after its run, so a second make datasheet reruns nothing. The
+# benches follow the drawn GDS rather than the extraction, which make extract rewrites on every call.
+SHEET := build/datasheet
+SHEET_CONFIG := sweeps/furlrx_datasheet.toml
+DRAWN_GDS := $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
+EXTRACTED := $(foreach cell,$(DRAWN),build/extracted/$(cell)_merged.spice)
+SHEET_INPUTS := $(wildcard cells/*.sp) $(DRAWN_GDS) $(CONFIGS) $(SHEET_CONFIG)
+
+datasheet: doc/datasheet.html
+
+doc/datasheet.html: tools/datasheet.py tools/results_table.py $(wildcard doc/record/* model/*.py cells/*.sp) \
+		build/blocks.run $(SHEET)/lna_sp.run $(SHEET)/chain_band.run $(SHEET)/power_blocks.run
+	$(PYTHON) -m tools.datasheet $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
+
+$(EXTRACTED) &: $(DRAWN_GDS)
+	$(MAKE) extract
+
+build/blocks.run:
+	$(MAKE) model CORNER=tt
+
+$(SHEET)/lna_sp.run: benches/lna_sp.sp measure/sparam.py $(SHEET_INPUTS) | $(EXTRACTED)
+	@mkdir -p $(SHEET)
+	rm -rf $(SHEET)/lna_sp $@
+	signoff sim $(CONFIG) lna_sp --corner tt --samples 0 --out $(SHEET)/lna_sp
+	@$(RUN_STAMP) > $@
+
+$(SHEET)/chain_band.run: benches/chain_band.sp tools/chain_band.py measure/chain.py measure/rawfile.py \
+		$(SHEET_INPUTS) | $(EXTRACTED)
+	@mkdir -p $(SHEET)
+	rm -rf $(SHEET)/chain_band $@
+	signoff sim $(SHEET_CONFIG) chain_band --corner tt --samples 0 --out $(SHEET)/chain_band
+	@$(RUN_STAMP) > $@
+
+$(SHEET)/power_blocks.run: benches/power_blocks.sp $(SHEET_INPUTS) | $(EXTRACTED)
+	@mkdir -p $(SHEET)
+	rm -rf $(SHEET)/power_blocks $@
+	signoff sim $(SHEET_CONFIG) power_blocks --corner tt --samples 0 --out $(SHEET)/power_blocks
+	@$(RUN_STAMP) > $@

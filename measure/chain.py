@@ -66,40 +66,41 @@ def transducer_gain_db(if_amplitude, source_emf):
 class Run:
     """One transient of the chain, read from its raw file."""
 
-    def __init__(self, path):
+    def __init__(self, path, rf_hz=F_RF, if_hz=F_IF):
         self.path = path
+        self.if_hz = if_hz
         self.waves = read_raw(path)
         for key in ("time", "v(rf_src)", "v(if_p)", "v(if_n)", "v(vcc)", "i(vvcc)", CORE_NODE):
             if key not in self.waves:
                 raise KeyError(f"{path}: vector {key} missing")
         if float(np.min(self.waves[CORE_NODE])) < CORE_MIN_V:
             raise ValueError(f"{path}: the bias core is off ({CORE_NODE} under {CORE_MIN_V} V)")
-        self.emf = abs(phasor(self.waves["time"], self.waves["v(rf_src)"], F_RF))
+        self.emf = abs(phasor(self.waves["time"], self.waves["v(rf_src)"], rf_hz))
 
     def if_phasor_at(self, end):
         waves = self.waves
-        return phasor(waves["time"], waves["v(if_p)"] - waves["v(if_n)"], F_IF, end=end)
+        return phasor(waves["time"], waves["v(if_p)"] - waves["v(if_n)"], self.if_hz, end=end)
 
     def core_ua(self):
         """PTAT core current over the last window, in uA."""
         if CORE_CURRENT not in self.waves:
             raise KeyError(f"{self.path}: vector {CORE_CURRENT} missing")
         time = self.waves["time"]
-        keep = time >= time[-1] - WINDOW_PERIODS / F_IF
+        keep = time >= time[-1] - WINDOW_PERIODS / self.if_hz
         return float(np.mean(self.waves[CORE_CURRENT][keep]) * 1e6)
 
     def power_mw(self, end=None):
         time = self.waves["time"]
         end = time[-1] if end is None else end
-        keep = (time >= end - WINDOW_PERIODS / F_IF) & (time <= end)
+        keep = (time >= end - WINDOW_PERIODS / self.if_hz) & (time <= end)
         power = -self.waves["v(vcc)"][keep] * self.waves["i(vvcc)"][keep]
         return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]) * 1e3)
 
 
-def gains(folder, tag, end=None):
+def gains(folder, tag, end=None, rf_hz=F_RF, if_hz=F_IF):
     """Wanted gain (complex IF amplitude over EMF), its dB figure and the image in dBc."""
-    zero = Run(os.path.join(folder, f"chain_{tag}_p0.raw"))
-    quarter = Run(os.path.join(folder, f"chain_{tag}_p90.raw"))
+    zero = Run(os.path.join(folder, f"chain_{tag}_p0.raw"), rf_hz, if_hz)
+    quarter = Run(os.path.join(folder, f"chain_{tag}_p90.raw"), rf_hz, if_hz)
     return gains_of(zero, quarter, tag, end)
 
 

@@ -34,6 +34,9 @@ def source_text(netlist, drawn):
     # signoff names a run whose cells are partly extracted after its schematic part
     if netlist == "schematic" and drawn:
         return "extracted " + " and ".join(drawn) + ", others schematic"
+    # a kind-analog run names its drawn cell's extraction "layout"
+    if netlist == "layout":
+        return "extracted layout"
     return netlist
 
 
