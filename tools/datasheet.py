@@ -289,8 +289,8 @@ def plot_sparam(plt, frequency, s, path, origin):
     for axes in (top, bottom):
         axes.grid(True, which="both", alpha=0.3)
     finish(plt, figure, path, origin)
-    band = (frequency >= 23.5e9) & (frequency <= 24.5e9)
-    return {"s11_band_db": float(np.max(s11[band])) if band.any() else None, "k_min": float(np.min(k))}
+    nearest = int(np.argmin(np.abs(frequency - 24e9)))
+    return {"s11_db": float(s11[nearest]), "s11_ghz": float(frequency[nearest] / 1e9), "k_min": float(np.min(k))}
 
 
 def plot_band(plt, rows, record_point, path, origin):
@@ -443,7 +443,7 @@ def render_html(text, source_path):
     settings = {
         "report_level": 2,
         "halt_level": 2,
-        "output_encoding": "unicode",
+        "output_encoding": "utf-8",
         "embed_stylesheet": True,
         "_disable_config": True,
     }
@@ -451,7 +451,7 @@ def render_html(text, source_path):
         body = publish_string(text, source_path=source_path, writer_name="html5", settings_overrides=settings)
     except Exception as error:
         raise DatasheetError(f"docutils refused the datasheet: {error}") from error
-    return f"<!-- {GENERATED} -->\n" + body
+    return f"<!-- {GENERATED} -->\n" + body.decode("utf-8")
 
 
 def build(arguments, staging):
@@ -616,11 +616,11 @@ def document_text(found):
 
     # plots
     lines += heading("Typical performance", "-")
-    s11_text = f", {match['s11_band_db']:.1f} dB at worst in the band" if match["s11_band_db"] is not None else ""
     lines += figure_block(
         image("s11_k.png"), "LNA input reflection and Rollett K",
         "Input reflection of the LNA loaded by the RF balun and mixer, and Rollett K of its two-port, "
-        f"from 1 to 50 GHz at tt (S11{s11_text}, least K {match['k_min']:.2f}; lna_sp bench, "
+        f"from 1 to 50 GHz at tt (S11 {match['s11_db']:.1f} dB at {match['s11_ghz']:.2f} GHz, least K "
+        f"{match['k_min']:.2f}; lna_sp bench, "
         f"{found['bench_source']}, make datasheet run at {found['sparam_run']}).")
     points = ", ".join(f"{row[0]:g}" for row in band)
     lines += figure_block(
@@ -649,7 +649,7 @@ def document_text(found):
     # drawn core
     lines += heading("Drawn core", "-")
     lines += ["The mixer and the LO buffer are drawn with Magic from the kit's device generators and pass DRC "
-              "and LVS in their own sign-off configurations. Every chain figure above uses their C-only "
+              "and LVS in their own sign-off configurations. Every transistor-level figure above uses their C-only "
               "extraction.", ""]
     for cell, path, commit in found["pictures"]:
         lines += figure_block(os.path.relpath(path, out).replace(os.sep, "/"), f"drawn {cell}",
