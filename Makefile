@@ -116,7 +116,8 @@ SHEET_INPUTS := $(wildcard cells/*.sp) $(DRAWN_GDS) $(CONFIGS) $(SHEET_CONFIG)
 datasheet: doc/datasheet.html
 
 doc/datasheet.html: tools/datasheet.py tools/results_table.py $(wildcard doc/record/* model/*.py cells/*.sp) \
-		build/blocks.run $(SHEET)/lna_sp.run $(SHEET)/chain_band.run $(SHEET)/power_blocks.run
+		build/blocks.run $(SHEET)/lna_sp.run $(SHEET)/chain_band.run $(SHEET)/power_blocks.run \
+		$(SHEET)/chain_two_tone.run
 	$(PYTHON) -m tools.datasheet $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
 
 $(EXTRACTED) &: $(DRAWN_GDS)
@@ -142,4 +143,10 @@ $(SHEET)/power_blocks.run: benches/power_blocks.sp $(SHEET_INPUTS) | $(EXTRACTED
 	@mkdir -p $(SHEET)
 	rm -rf $(SHEET)/power_blocks $@
 	signoff sim $(SHEET_CONFIG) power_blocks --corner tt --samples 0 --out $(SHEET)/power_blocks
+	@$(RUN_STAMP) > $@
+
+$(SHEET)/chain_two_tone.run: benches/chain_two_tone.sp benches/chain_fixture.sp measure/chain.py $(SHEET_INPUTS) | $(EXTRACTED)
+	@mkdir -p $(SHEET)
+	rm -rf $(SHEET)/chain_two_tone $@
+	signoff sim $(CONFIG) chain_two_tone --corner tt --samples 0 --out $(SHEET)/chain_two_tone
 	@$(RUN_STAMP) > $@

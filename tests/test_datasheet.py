@@ -153,7 +153,8 @@ def arguments(out, **changes):
         "blocks-stamp": case("datasheet_stamp.run"), "sparam": case("sparam_datasheet.s2p"),
         "sparam-stamp": case("datasheet_stamp.run"), "band": case("datasheet_band.json"),
         "band-stamp": case("datasheet_stamp.run"), "power": case("datasheet_power.log"),
-        "power-stamp": case("datasheet_stamp.run"), "bench-config": CONFIG, "out": str(out),
+        "power-stamp": case("datasheet_stamp.run"), "two-tone": case("datasheet_two_tone.log"),
+        "two-tone-stamp": case("datasheet_stamp.run"), "bench-config": CONFIG, "out": str(out),
     }
     given.update(changes)
     return [CONFIG] + [part for key, value in given.items() for part in (f"--{key}", value)]
@@ -168,6 +169,7 @@ def test_datasheet_is_written(tmp_path):
     assert "<meta charset=\"utf-8\"" in html
     assert "     - 13.25\n" in rst
     assert "commit 0123abc" in rst
+    assert "reads -14.4 and -14.5 dBm" in rst
     plots = sorted(os.listdir(tmp_path / "datasheet"))
     assert plots == ["band_gain.png", "chirp.png", "compression.png", "power_blocks.png", "s11_k.png",
                      "two_tone.png"]
@@ -206,8 +208,9 @@ def blocks_at_ss_hot(tmp_path):
     (lambda path: {"blocks": garbled_blocks(path)}, "model parameters refused"),
     (lambda path: {"blocks": blocks_at_ss_hot(path)}, "CORNER=tt"),
     (lambda path: {"band-stamp": str(path / "absent.run")}, "no such file"),
+    (lambda path: {"two-tone": case("datasheet_power.log")}, "no figure for iip3_low_dbm"),
 ], ids=["values missing", "values garbled", "blocks missing", "blocks garbled", "blocks not at tt",
-        "stamp missing"])
+        "stamp missing", "two-tone figures missing"])
 def test_bad_input_writes_nothing(tmp_path, capsys, change, says):
     out = tmp_path / "doc"
     out.mkdir()

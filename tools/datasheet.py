@@ -41,6 +41,7 @@ PORTS = [
 BLOCKS = [("lna", 6.0), ("mixer", 3.75), ("lo_buffer", 3.75), ("if_buffer", 3.0), ("bias", 0.75)]
 POWER_LIMIT_MW = 35.0
 POWER_FIGURES = [f"{name}_mw" for name, _ in BLOCKS] + ["total_mw"]
+TWO_TONE_FIGURES = ["iip3_low_dbm", "iip3_high_dbm", "im3_slope_db_per_db"]
 BAND_POINTS = 5
 CELLS = [(cell, f"cells/{cell}.sp") for cell in ("lna", "mixer", "lo_buffer", "if_buffer", "bias")]
 DRAWN_PICTURES = [("mixer", "doc/layout_mixer.png"), ("lo_buffer", "doc/layout_lo_buffer.png")]
@@ -497,6 +498,8 @@ def build(arguments, staging):
     band_run = read_stamp(arguments.band_stamp)
     power = read_figures(arguments.power, POWER_FIGURES)
     power_run = read_stamp(arguments.power_stamp)
+    two_tone = read_figures(arguments.two_tone, TWO_TONE_FIGURES)
+    two_tone_run = read_stamp(arguments.two_tone_stamp)
     bench_source = results_table.source_text("schematic", results_table.drawn_cells(arguments.bench_config))
 
     # ports against the top netlist
@@ -540,6 +543,7 @@ def build(arguments, staging):
         "electrical": electrical, "power": power, "band": band, "match": match, "p1db": p1db,
         "iip3": iip3, "ghost": ghost, "pictures": pictures, "cells": cells, "bench_source": bench_source,
         "model_run": model_run, "sparam_run": sparam_run, "band_run": band_run, "power_run": power_run,
+        "two_tone": two_tone, "two_tone_run": two_tone_run,
     })
 
 
@@ -639,7 +643,10 @@ def document_text(found):
         image("two_tone.png"), "two-tone IM3",
         f"Two-tone test of the model at tt with tones 250 MHz apart, each tone's output and the upper IM3 "
         f"product, extrapolated at slopes 1 and 3 to an input intercept of {found['iip3']:.1f} dBm "
-        f"(make model run at {found['model_run']}).")
+        f"(make model run at {found['model_run']}). The transistor chain with the same two tones at -40 and "
+        f"-35 dBm a tone reads {found['two_tone']['iip3_low_dbm']:.1f} and {found['two_tone']['iip3_high_dbm']:.1f} dBm "
+        f"at an IM3 slope of {found['two_tone']['im3_slope_db_per_db']:.2f} dB/dB (chain_two_tone bench, "
+        f"{found['bench_source']}, make datasheet run at {found['two_tone_run']}).")
     lines += figure_block(
         image("chirp.png"), "chirp beat spectrum with ripple sidebands",
         f"Beat spectrum of one target 5 MHz away in a 250 MHz, 50 us chirp through the model at tt, with "
@@ -690,6 +697,8 @@ def main(argv=None):
     parser.add_argument("--band-stamp", default="build/datasheet/chain_band.run")
     parser.add_argument("--power", default="build/datasheet/power_blocks/spec/power_blocks/tt/run.log")
     parser.add_argument("--power-stamp", default="build/datasheet/power_blocks.run")
+    parser.add_argument("--two-tone", default="build/datasheet/chain_two_tone/spec/chain_two_tone/tt/post.log")
+    parser.add_argument("--two-tone-stamp", default="build/datasheet/chain_two_tone.run")
     parser.add_argument("--bench-config", default="sweeps/furlrx_datasheet.toml")
     parser.add_argument("--netlist", default="cells/furlrx.sp")
     parser.add_argument("--out", default="doc")
