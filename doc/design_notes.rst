@@ -233,9 +233,9 @@ The sink Vce of the IF followers in the chain at -40 dBm, over the last nanoseco
 Operating points of the small-signal benches
 --------------------------------------------
 
-Newton's method finds the chain's DC point only by chance with the extracted core. It stalled in gmin stepping for over 20 minutes at ff_cold and fell back to a wrong state at ss_cold. ngspice's cold-start transient (``optran``, 4 us from zero at 0.2 ns steps) finds it at every corner, and the chain decks start each transient from it. An ``.ac`` or ``.noise`` run after ``optran`` reads wrong, though. On the model's LNA deck at tt the two starts gave the same node voltages within 60 uV, yet the LNA's 24 GHz gain read 1.4 dB lower after ``optran``, and the cascaded noise bench's frozen quad read 3 dB lower. The small-signal runs therefore stay on Newton's point, and ``measure/nodeset.py`` seeds it (runs under ``work/stt`` at tt and ``work/sffc`` at ff_cold). It runs the bench's circuit through the cold-start transient, writes the node voltages with ``wrnodev``, and runs the bench with them as ``.nodeset`` cards, so Newton starts next to the answer. The model's LNA and IF buffer deck (``model/decks/static.sp``) and ``cascade_noise`` run this way. At tt the seeded deck gives every printed figure of the unseeded one to the last digit, and at ff_cold it solves in 2 s.
+Newton's method finds the chain's DC point only by chance with the extracted core. It stalled in gmin stepping for over 20 minutes at ff_cold and fell back to a wrong state at ss_cold. ngspice's cold-start transient (``optran``, 4 us from zero at 0.2 ns steps) finds it at every corner, and the chain decks start each transient from it. An ``.ac`` or ``.noise`` run after ``optran`` reads wrong, though. On the model's LNA deck at tt the two starts gave the same node voltages within 60 uV, yet the LNA's 24 GHz gain read 1.4 dB lower after ``optran``, and the cascaded noise bench's frozen quad read 3 dB lower. The small-signal runs therefore stay on Newton's point, and ``measure/nodeset.py`` seeds it (runs under ``work/stt`` at tt and ``work/sffc`` at ff_cold). It runs the bench's circuit through the cold-start transient, writes the node voltages with ``wrnodev``, and runs the bench with them as ``.nodeset`` cards, so Newton starts next to the answer. The model's LNA and IF buffer deck (``model/decks/static.sp``), ``lna_sp`` and ``cascade_noise`` run this way. At tt the seeded deck gives every printed figure of the unseeded one to the last digit, and at ff_cold it solves in 2 s.
 
-Each small-signal bench (``lna_sp``, ``lna_noise``, ``cascade_noise``) writes its operating point, runs the same circuit through a 100 ns supply ramp from 0 V and 2.5 us beyond, and ``measure.opcheck`` prints the largest difference of any node voltage between the two (``op_drift_mv``). The project's rows hold it to 0.5 mV, which is 2 % of an HBT's current if it falls across one junction. The power-up transient runs after the bench's last operating point, because ngspice 45 writes into freed memory when an operating point is solved after a transient. In ``cascade_noise`` the ramp starts from the operating point at 0 V rather than with ``uic``, because with ``uic`` ngspice starts from the nodeset's voltages. The check leaves out the extraction's floating rsil bodies (see the drawn core below). ``lna_sp`` and ``lna_noise`` solve Newton's point unseeded at reltol 1e-4. At the default reltol the resting quad's collectors sat 1.6 mV from the settled transient at the ss_bcs_cold crossing.
+Each small-signal bench (``lna_sp``, ``lna_noise``, ``cascade_noise``) writes its operating point, runs the same circuit through a 100 ns supply ramp from 0 V and 2.5 us beyond, and ``measure.opcheck`` prints the largest difference of any node voltage between the two (``op_drift_mv``). The project's rows hold it to 0.5 mV, which is 2 % of an HBT's current if it falls across one junction. The power-up transient runs after the bench's last operating point, because ngspice 45 writes into freed memory when an operating point is solved after a transient. In ``cascade_noise`` the ramp starts from the operating point at 0 V rather than with ``uic``, because with ``uic`` ngspice starts from the nodeset's voltages. The check leaves out the extraction's floating rsil bodies (see the drawn core below). ``lna_sp`` and ``lna_noise`` solve at reltol 1e-4, because at the default reltol the resting quad's collectors sat 1.6 mV from the settled transient at the ss_bcs_cold crossing. At reltol 1e-4 every analysis of ``lna_sp`` solved its own operating point through gmin stepping, and one of them ran for over 20 minutes at ff_cold, so ``lna_sp`` is seeded too. ``lna_noise`` solves Newton's point unseeded.
 
 Reading the IF phasor
 ---------------------
@@ -385,7 +385,7 @@ The table comes from one ``make crossings JOBS=2`` run (``build/crossings``) of 
      - 28.08
      - 22.37
 
-Every row is met at every crossing, and every run gave its figures. At 1.58 V the start-up's worst Vce is 1.431 V (ss_bcs_cold). In the run before it, lna_sp at the default reltol left 1.6 mV of drift at ss_bcs_cold on the resting quad's collectors, and its power-up check transient stopped with "timestep too small" at ff_wcs_hot. Both came right with reltol 1e-4 and the gear method.
+Every row is met at every crossing, and every run gave its figures. At 1.58 V the start-up's worst Vce is 1.431 V (ss_bcs_cold). In the run before it, lna_sp at the default reltol left 1.6 mV of drift at ss_bcs_cold on the resting quad's collectors, and its power-up check transient stopped with "timestep too small" at ff_wcs_hot. Both came right with reltol 1e-4 and the gear method, and lna_sp has since been seeded with the cold start's node voltages as well.
 
 ngspice 45 writes into freed memory when an operating point is solved after a transient in lna_sp's circuit (found with valgrind at ss_bcs_cold), and crashes with exit -11 where the memory layout allows. The power-up check transient of every small-signal bench therefore runs after all of its operating points.
 
@@ -505,7 +505,7 @@ The mixer is measured with its LO buffer on the same supply, so its G1, G2 and s
 
 The two-tone record uses tones at 24.0 and 24.25 GHz over -60 to -20 dBm, fits the five lowest levels and refuses an IM3 slope more than 0.2 from 3 dB/dB. It reads the upper IM3 product, because the lower one coincides with the upper tone's image. The chirp record sweeps 24.0 to 24.25 GHz in 50 us with one target at a 5 MHz beat and 20 mV of 1 MHz supply ripple, and reads the larger ripple sideband against the beat tone. It agrees with the closed form |s| a/2 within 0.02 dB at every corner that ran.
 
-The table gives the model against the transistor chain (``signoff sim sweeps/furlrx_model.toml model``, mixer and LO buffer extracted, the other blocks schematics, before the cascaded noise bench's last change, which the model does not use).
+The table gives the model against the transistor chain at each corner, from the ``model`` bench of the sign-off run of commit fbe324d (mixer and LO buffer extracted, the other blocks schematics).
 
 .. list-table::
    :header-rows: 1
@@ -534,6 +534,12 @@ The table gives the model against the transistor chain (``signoff sim sweeps/fur
      - 0.36
      - -12.47
      - -61.8
+   * - ff_cold
+     - 14.08
+     - 14.03
+     - 0.05
+     - -15.18
+     - -72.0
    * - ff_hot
      - 15.62
      - 15.50
@@ -541,9 +547,11 @@ The table gives the model against the transistor chain (``signoff sim sweeps/fur
      - -13.86
      - -62.7
 
-The model reads 0.12 to 0.36 dB above the chain, and about half of that is the LNA alone, whose gain in the -40 dBm transient reads 0.15 to 0.38 dB under its .ac gain. At tt the model's compression at -25 dBm is 0.705 dB against the transistors' 0.678 dB (``chain_p1db``). The model's ghost sideband lies 0.07 dB from ``chain_supply.ghost_dbc`` at tt (-67.49 against -67.42 dBc) and at ss_hot (-61.83 against -61.76 dBc). There is no transistor two-tone run, so the model's IIP3 has no transistor figure beside it.
+The model reads 0.05 to 0.36 dB above the chain, and about half of that is the LNA alone, whose gain in the -40 dBm transient reads 0.15 to 0.38 dB under its .ac gain. The model's ghost sideband lies 0.07 dB from ``chain_supply.ghost_dbc`` at tt (-67.49 against -67.42 dBc) and at ss_hot (-61.83 against -61.76 dBc), and it is met with 2.7 dB to spare at ss_cold, the worst corner for both.
 
-At ff_cold the model bench gives no figure. The LNA and IF buffer deck's Newton solution ran for over 20 minutes in gmin stepping, and a cold-start transient read the LNA's .ac gain 0.38 dB low at tt and gave a spurious -48.6 dBc ghost at ff_cold, so it is not used. The bench therefore sits in ``sweeps/furlrx_model.toml`` and not yet in the sign-off. The planted fault there (the IF buffer's sink feed taken from vcc) reads a model ghost of -51.2 dBc at tt against -53 dBc, with the model still within 0.25 dB of the chain.
+The model's compression and IIP3 were compared with short transistor runs at tt. At -25 dBm the model compresses by 0.705 dB against the transistors' 0.678 dB (``chain_p1db``), 0.03 dB apart. The transistor two-tone bench (``chain_two_tone``, tones at 24.0 and 24.25 GHz at -40 and -35 dBm a tone, the upper IM3 product at 8.5 GHz, run under ``work/tt2`` with the deck and script as committed in b9138ab) reads -14.40 and -14.50 dBm of IIP3 with an IM3 slope of 3.01 dB/dB, so the model's -15.02 dBm lies 0.5 to 0.6 dB under the transistors. The model adds third-order terms that were measured block by block with single tones, and the IF buffer's term comes from the mixer's records. That splitting is a likely source of the difference, which was not traced further.
+
+Until the operating points were seeded (see the operating points of the small-signal benches), the model's LNA and IF buffer deck found no point at ff_cold, and a cold-start transient alone read the LNA's .ac gain 1.4 dB low at tt and gave a spurious -48.6 dBc ghost at ff_cold. The planted fault ``if_buffer_sink_feed_from_vcc`` feeds the IF buffer's sinks from vcc instead of the bias. It reads a model ghost of -51.2 dBc at tt against the -53 dBc of the row model_ghost_sideband, with the model still within 0.25 dB of the chain.
 
 Noise and linearity budget
 --------------------------
@@ -571,6 +579,35 @@ Noise and linearity budget
      - -7.69
 
 The cascaded noise figure is 7.80 dB, inside the stretch row's 8 dB at tt, and the cascaded IIP3 is -15.15 dBm with the blocks' third-order terms taken in phase (the model's own, with their phases, gives -15.02 dBm). The mixer holds the noise figure where it is. Its 20.5 dB, referred to a 50 ohm source at the gm bases, is mostly the on quad device's own noise, which reaches the IF through the fold network near its series resonance at 8 GHz, and the LNA's 14.7 dB of voltage gain leaves it 3.8 of the cascade's noise factor of 6.0. The mixer's noise is a frozen-quad estimate, so the cascade is one too. The LNA's IIP3 and the mixer's share the linearity about equally. The other corners were not run through ``make budget``, and at ss_hot the ``cascade_noise`` estimate reads 10.7 dB.
+
+Power by block
+--------------
+
+The chain draws 25.76 mW at tt against the 35 mW of the power row. The plan shared half of that limit, 17.25 mW, among the blocks, and three blocks run over their shares. The ``power_blocks`` bench (``sweeps/furlrx_datasheet.toml``, each block on a supply source of its own with the RF and LO applied, run by ``make datasheet`` at tt) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Plan (mW)
+   * - LNA
+     - 6.18
+     - 6
+   * - Mixer
+     - 6.51
+     - 3.75
+   * - LO buffer
+     - 5.03
+     - 3.75
+   * - IF buffer
+     - 7.36
+     - 3
+   * - Bias
+     - 0.68
+     - 0.75
+
+The IF buffer's followers and sinks take the largest overrun. Their current was set for gain into 100 ohm at 8 GHz (see the IF buffer's design failures), and the shares are the plan's, not rows of the specification.
 
 Run time
 --------
