@@ -55,3 +55,10 @@ def test_missing_values_fail(tmp_path):
     config, values = write(tmp_path, [])
     with pytest.raises(OSError):
         results_table.table(config, str(tmp_path / "absent.csv"))
+
+
+def test_model_row_names_the_model():
+    row = {"name": "agreement", "figure": "model.cg_error_db", "max": 1}
+    assert results_table.row_source(row, "schematic", ["mixer"]) == "model bench (extracted mixer, others schematic)"
+    row = {"name": "gain", "figure": "chain.cg_db", "min": 6}
+    assert results_table.row_source(row, "schematic", ["mixer"]) == "extracted mixer, others schematic"

@@ -236,7 +236,7 @@ def table_rows(config, records, run):
             lines.append([name, limit, "", "", "", row.get("unit", ""), "not measured", "", ""])
             continue
         found = summary(by_row[row["name"]])
-        source = "; ".join(results_table.source_text(netlist, drawn) for netlist in found["netlists"])
+        source = "; ".join(results_table.row_source(row, netlist, drawn) for netlist in found["netlists"])
         units = {record["unit"] for record in by_row[row["name"]]}
         lines.append([name, limit, number(found["min"]), number(found["typ"]), number(found["max"]),
                       "/".join(sorted(units)), over_text(found), source, run])

@@ -40,6 +40,14 @@ def source_text(netlist, drawn):
     return netlist
 
 
+def row_source(row, netlist, drawn):
+    """The source of a row's figure: the model bench's, or the transistor netlist that signoff ran."""
+    cells = source_text(netlist, drawn)
+    if str(row.get("figure", "")).startswith("model."):
+        return f"model bench ({cells})"
+    return cells
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -71,7 +79,7 @@ def table(config, values_path):
         typical = next((value for value, record in numbers if record["where"] == "tt"), None)
         typical_text = f"{typical:.4g}" if typical is not None else ""
         lines.append(f"| {name} | {limit_text(row)} | {typical_text} | {worst_value:.4g} | {worst['where']} "
-                     f"| {source_text(worst['netlist'], drawn)} |")
+                     f"| {row_source(row, worst['netlist'], drawn)} |")
     return "\n".join(lines)
 
 
