@@ -18,8 +18,9 @@ CROSSINGS := ss_cold_high ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := lna_sp chain startup
 JOBS ?= 4
 
-# commit and date of a run, for the datasheet's figures
-RUN_STAMP = echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes'), $$(date +%F)"
+# commit and date of a run, for the datasheet's figures, marked where the simulated sources differ
+SIM_SOURCES := cells benches measure model signoff sweeps layout
+RUN_STAMP = echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(SIM_SOURCES) || echo ' with local changes'), $$(date +%F)"
 
 .PHONY: check test draw extract layout pictures signoff sim crossings settle model budget record datasheet
 
