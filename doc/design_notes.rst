@@ -295,7 +295,7 @@ Crossings
 
 The crossing corners are in ``sweeps/furlrx_crossings.toml``: ss_cold_high (slow MOS, wcs passives and HBTs, -40 C, 1.58 V), ff_hot_low (fast, bcs, 105 C, 1.43 V), ss_bcs_cold (slow MOS with bcs passives and HBTs, -40 C, 1.43 V) and ff_wcs_hot (fast MOS with wcs passives and HBTs, 105 C, 1.58 V). The LNA's shortest bench is ``lna_sp``, the bias's is ``startup``, and the mixer, LO buffer and IF buffer have only the chain. ``make crossings`` runs the three benches at the four corners with the mixer and LO buffer extracted and writes the table below through ``tools/crossings_table.py``, which marks a failed run and exits with an error when one failed.
 
-The table comes from one ``make crossings JOBS=2`` run (``build/crossings``) of commit e33913c on the extracted core, with the benches' operating points as committed: lna_sp on Newton's point at reltol 1e-4, and the chain from its cold-start transient.
+The table comes from one run of the crossings at commit 8a5a9c0 (``build/crossings``, the command of ``make crossings`` with ``-j 2``) on the extracted core, with the benches' operating points as committed: lna_sp on Newton's point seeded by its cold start, at reltol 1e-4, and the chain from its cold-start transient.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +316,7 @@ The table comes from one ``make crossings JOBS=2`` run (``build/crossings``) of 
      - k_min
      - 9.015
      - 6.164
-     - 7.274
+     - 7.271
      - 9.264
    * - lna_sp
      - delta_max
@@ -338,10 +338,10 @@ The table comes from one ``make crossings JOBS=2`` run (``build/crossings``) of 
      - 3.283
    * - lna_sp
      - op_drift_mv
-     - 0.07247
-     - 0.05404
-     - 0.0002486
-     - 0.04428
+     - 0.007674
+     - 0.05455
+     - 0.01579
+     - 0.04421
    * - chain
      - cg_db
      - 10.38
@@ -385,7 +385,7 @@ The table comes from one ``make crossings JOBS=2`` run (``build/crossings``) of 
      - 28.08
      - 22.37
 
-Every row is met at every crossing, and every run gave its figures. At 1.58 V the start-up's worst Vce is 1.431 V (ss_bcs_cold). In the run before it, lna_sp at the default reltol left 1.6 mV of drift at ss_bcs_cold on the resting quad's collectors, and its power-up check transient stopped with "timestep too small" at ff_wcs_hot. Both came right with reltol 1e-4 and the gear method, and lna_sp has since been seeded with the cold start's node voltages as well.
+Every row is met at every crossing, and every run gave its figures. At 1.58 V the start-up's worst Vce is 1.431 V (ss_bcs_cold). In an earlier run, lna_sp at the default reltol left 1.6 mV of drift at ss_bcs_cold on the resting quad's collectors, and its power-up check transient stopped with "timestep too small" at ff_wcs_hot. Both came right with reltol 1e-4 and the gear method, and lna_sp has since been seeded with the cold start's node voltages as well.
 
 ngspice 45 writes into freed memory when an operating point is solved after a transient in lna_sp's circuit (found with valgrind at ss_bcs_cold), and crashes with exit -11 where the memory layout allows. The power-up check transient of every small-signal bench therefore runs after all of its operating points.
 
