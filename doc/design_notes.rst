@@ -505,7 +505,7 @@ The mixer is measured with its LO buffer on the same supply, so its G1, G2 and s
 
 The two-tone record uses tones at 24.0 and 24.25 GHz over -60 to -20 dBm, fits the five lowest levels and refuses an IM3 slope more than 0.2 from 3 dB/dB. It reads the upper IM3 product, because the lower one coincides with the upper tone's image. The chirp record sweeps 24.0 to 24.25 GHz in 50 us with one target at a 5 MHz beat and 20 mV of 1 MHz supply ripple, and reads the larger ripple sideband against the beat tone. It agrees with the closed form |s| a/2 within 0.02 dB at every corner that ran.
 
-The table gives the model against the transistor chain at each corner, from the ``model`` bench of the sign-off run of commit fbe324d (mixer and LO buffer extracted, the other blocks schematics).
+The table gives the model against the transistor chain at each corner, from the ``model`` bench of the sign-off run of commit 8a5a9c0 (mixer and LO buffer extracted, the other blocks schematics).
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +551,7 @@ The model reads 0.05 to 0.36 dB above the chain, and about half of that is the L
 
 The model's compression and IIP3 were compared with short transistor runs at tt. At -25 dBm the model compresses by 0.705 dB against the transistors' 0.678 dB (``chain_p1db``), 0.03 dB apart. The transistor two-tone bench (``chain_two_tone``, tones at 24.0 and 24.25 GHz at -40 and -35 dBm a tone, the upper IM3 product at 8.5 GHz, run under ``work/tt2`` with the deck and script as committed in b9138ab) reads -14.40 and -14.50 dBm of IIP3 with an IM3 slope of 3.01 dB/dB, so the model's -15.02 dBm lies 0.5 to 0.6 dB under the transistors. The model adds third-order terms that were measured block by block with single tones, and the IF buffer's term comes from the mixer's records. That splitting is a likely source of the difference, which was not traced further.
 
-Until the operating points were seeded (see the operating points of the small-signal benches), the model's LNA and IF buffer deck found no point at ff_cold, and a cold-start transient alone read the LNA's .ac gain 1.4 dB low at tt and gave a spurious -48.6 dBc ghost at ff_cold. The planted fault ``if_buffer_sink_feed_from_vcc`` feeds the IF buffer's sinks from vcc instead of the bias. It reads a model ghost of -51.2 dBc at tt against the -53 dBc of the row model_ghost_sideband, with the model still within 0.25 dB of the chain.
+Until the operating points were seeded (see the operating points of the small-signal benches), the model's LNA and IF buffer deck found no point at ff_cold, and a cold-start transient alone read the LNA's .ac gain 1.4 dB low at tt and gave a spurious -48.6 dBc ghost at ff_cold. The planted fault ``if_buffer_sink_feed_from_vcc`` feeds the IF buffer's sinks from vcc instead of the bias. In the sign-off run of commit 8a5a9c0 it read a model ghost of -56.5 to -47.1 dBc over the corners, outside the -53 dBc of the row model_ghost_sideband at four of the five (-47.1 dBc at ss_hot), so the fault is caught.
 
 Noise and linearity budget
 --------------------------
@@ -583,7 +583,7 @@ The cascaded noise figure is 7.80 dB, inside the stretch row's 8 dB at tt, and t
 Power by block
 --------------
 
-The chain draws 25.76 mW at tt against the 35 mW of the power row. The plan shared half of that limit, 17.25 mW, among the blocks, and three blocks run over their shares. The ``power_blocks`` bench (``sweeps/furlrx_datasheet.toml``, each block on a supply source of its own with the RF and LO applied, run by ``make datasheet`` at tt) gives:
+The chain draws 25.76 mW at tt against the 35 mW of the power row. The plan shared half of that limit, 17.25 mW, among the blocks, and three blocks run over their shares. The ``power_blocks`` bench (``sweeps/furlrx_datasheet.toml``, each block on a supply source of its own with the RF and LO applied, run by ``make datasheet`` at tt at commit 9dd15e6) gives:
 
 .. list-table::
    :header-rows: 1
@@ -615,6 +615,8 @@ Run time
 The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step) took 28 s on one thread at tt, about 7 s a transient, and the whole ``signoff run`` took 2 to 3.5 minutes on 8 cores. With the 10 ns window a chain transient takes about 30 s at tt on the schematic on an idle machine, and 2 to 2.5 minutes with every core loaded. The fast cold corner is several times slower (a 40 ns record took 18 minutes at ff_cold against 3.5 minutes at tt), so the chain benches carry a 60 minute limit a deck. A whole ``signoff run`` counts about 100 chain transients of 10 ns and 25 start-up decks. Its time on 8 cores was not measured to the end in this state: a run started on a clean clone had finished every chain deck but those at ff_cold after about 30 minutes, and the ff_cold decks were the last to run.
 
 With the extracted core, KLU and the compression levels in a deck of their own (``chain_p1db``), the whole ``signoff run signoff/furlrx.toml -j 5`` of commit c3e4b98 took 31 minutes while other simulations shared the machine, with the ff_cold noise run of ``cascade_noise`` stopped after about 20 minutes. Each cold-start operating point at 0.2 ns steps costs about 24 s. ``cascade_noise`` is the slowest bench, because ``.noise`` rules out KLU, so its two 10 ns chain transients use the default solver on the extracted netlist.
+
+With the model bench, the seeded small-signal benches and the model's planted fault, the whole ``signoff run signoff/furlrx.toml -j 5`` of commit 8a5a9c0 took 56 minutes (199 CPU minutes), while the crossings (two jobs) and the datasheet's benches shared the machine for its first half. Its rows took 38 minutes and its two planted faults 18 minutes, most of that the model bench rerun at every corner under the IF buffer fault. One model bench takes about 5 minutes on one thread at tt.
 
 Design failures
 ---------------
