@@ -103,7 +103,7 @@ budget:
 
 # copy the last sign-off run's figures of every configuration into doc/record
 record:
-	$(PYTHON) tools/record.py $(CONFIGS)
+	$(PYTHON) -m tools.record $(CONFIGS)
 
 # datasheet from doc/record, the model at tt and short benches at tt
 # Each bench's stamp is written after its run, so a second make datasheet reruns nothing. The

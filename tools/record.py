@@ -1,14 +1,14 @@
 """Sign-off record for the datasheet"""
 
 import argparse
-import csv
 import datetime
 import os
 import shutil
 import subprocess
 import sys
 
-HEADER = ["row", "where", "value", "unit", "netlist"]
+from tools import datasheet
+
 README = "README.md"
 SUFFIX = "_values.csv"
 
@@ -23,22 +23,10 @@ def configuration_name(path):
 
 def check_values(path):
     """Refuse a values.csv that is missing, empty or has a row that does not parse."""
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no such file; run signoff run on its configuration first")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise RecordError(f"{path}: header is not {','.join(HEADER)}")
-    if len(lines) < 2:
-        raise RecordError(f"{path}: no figures")
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(HEADER):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, {len(HEADER)} expected")
-        try:
-            float(fields[2])
-        except ValueError:
-            raise RecordError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
-    return len(lines) - 1
+    try:
+        return len(datasheet.read_values(path))
+    except datasheet.DatasheetError as error:
+        raise RecordError(f"{error}; run signoff run on its configuration first") from None
 
 
 def git_commit(root):
