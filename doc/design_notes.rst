@@ -616,7 +616,7 @@ The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step) took 2
 
 With the extracted core, KLU and the compression levels in a deck of their own (``chain_p1db``), the whole ``signoff run signoff/furlrx.toml -j 5`` of commit c3e4b98 took 31 minutes while other simulations shared the machine, with the ff_cold noise run of ``cascade_noise`` stopped after about 20 minutes. Each cold-start operating point at 0.2 ns steps costs about 24 s. ``cascade_noise`` is the slowest bench, because ``.noise`` rules out KLU, so its two 10 ns chain transients use the default solver on the extracted netlist.
 
-With the model bench, the seeded small-signal benches and the model's planted fault, the whole ``signoff run signoff/furlrx.toml -j 5`` of commit 8a5a9c0 took 56 minutes (199 CPU minutes), while the crossings (two jobs) and the datasheet's benches shared the machine for its first half. Its rows took 38 minutes and its two planted faults 18 minutes, most of that the model bench rerun at every corner under the IF buffer fault. One model bench takes about 5 minutes on one thread at tt. The whole ``.ci/run`` on a clean clone of commit cdf5ad3 with an empty HOME took 46 minutes on 8 cores (217 CPU minutes), with a second clone running ``make model``, ``make budget`` and ``make datasheet`` beside it for 31 minutes. That is over the 30 minutes that CI aims at. The model bench's fault rerun at every corner and the cold-start transients of the chain decks take most of the difference.
+With the model bench, the seeded small-signal benches and the model's planted fault, the whole ``signoff run signoff/furlrx.toml -j 5`` of commit 8a5a9c0 took 56 minutes (199 CPU minutes), while the crossings (two jobs) and the datasheet's benches shared the machine for its first half. Its rows took 38 minutes and its two planted faults 18 minutes, most of that the model bench rerun at every corner under the IF buffer fault. One model bench takes about 5 minutes on one thread at tt. The whole ``.ci/run`` on a clean clone of commit cdf5ad3 with an empty HOME took 46 minutes on 8 cores (217 CPU minutes), with a second clone running ``make model``, ``make budget`` and ``make datasheet`` beside it for 31 minutes. That is over the 30 minutes that CI aims at. Since commit 07c0328, whose ``.ci/run`` took 25 minutes, the model bench has joined the sign-off at five corners, with a planted fault that reruns it at every corner, and the cascaded noise bench and lna_sp each run a cold-start transient before their own deck.
 
 Design failures
 ---------------
