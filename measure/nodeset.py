@@ -20,7 +20,6 @@ wrnodev {ic}
 """
 IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
-LEAST_NODES = 1
 
 
 class NodesetError(RuntimeError):
@@ -59,7 +58,7 @@ def nodeset_from_ic(text):
         if not math.isfinite(value):
             raise NodesetError(f"node {match.group(1)} has the voltage {match.group(2)}")
         cards.append(f".nodeset v({match.group(1)})={value:.9g}")
-    if len(cards) < LEAST_NODES:
+    if not cards:
         raise NodesetError("no node voltages were written")
     return "* node voltages of a cold-start transient, written by measure/nodeset.py\n" + "\n".join(cards) + "\n"
 
