@@ -1,25 +1,7 @@
 furlrx chain band: conversion gain from 23.5 to 24.5 GHz with the LO at two thirds of RF
 .include cells/passives.sp
 .include cells/furlrx.sp
-
-* antenna and LO sources, 50 ohm each, the LO tracking the RF so that the IF is RF/3
-.param rf_mhz=24000 rf_phase=0
-.param f_rf={rf_mhz*1e6}
-.param f_lo={2*f_rf/3}
-.param rf_emf={sqrt(8*50*1e-3*10**(-40/10))}
-.param lo_emf={sqrt(8*50*1e-3*10**(-5/10))}
-* Both tones rise over 0.3 ns, as in the chain fixture, to keep the quad out of forward Vbc.
-brf rf_src 0 v=rf_emf*min(time/0.3e-9, 1)*sin(2*pi*f_rf*time + rf_phase*pi/180)
-rrf rf_src rf_in 50
-blo lo_src 0 v=lo_emf*min(time/0.3e-9, 1)*sin(2*pi*f_lo*time)
-rlo lo_src lo_in 50
-
-* chip on one supply, 100 ohm differential IF load
-vvcc vcc 0 {vdd}
-xdut rf_in lo_in if_p if_n vcc 0 furlrx
-rload if_p if_n 100
-
-.option method=gear reltol=1e-4 klu
+.include benches/chain_fixture.sp
 
 * vectors that measure.chain reads
 .save v(rf_src) v(if_p) v(if_n) v(vcc) i(vvcc) v(xdut.xbias.ptat)

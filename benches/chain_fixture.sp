@@ -2,14 +2,18 @@
 
 * antenna and LO sources, 50 ohm each
 .param rf_dbm=-40 rf_phase=0 supply_step=0 second_tone=0
+* The LO tracks the RF at two thirds of it, so the IF is always a third of RF.
+.param rf_mhz=24000
+.param f_rf={rf_mhz*1e6}
+.param f_lo={2*f_rf/3}
 .param supply={vdd - supply_step}
 .param rf_emf={sqrt(8*50*1e-3*10**(rf_dbm/10))}
 .param lo_emf={sqrt(8*50*1e-3*10**(-5/10))}
 * Both sources rise over 0.3 ns, because a hard start kicks the quad into forward Vbc.
 * second_tone adds a tone of the same level 250 MHz above, for the two-tone bench.
-brf rf_src 0 v=rf_emf*min(time/0.3e-9, 1)*(sin(2*pi*24e9*time + rf_phase*pi/180) + second_tone*sin(2*pi*24.25e9*time))
+brf rf_src 0 v=rf_emf*min(time/0.3e-9, 1)*(sin(2*pi*f_rf*time + rf_phase*pi/180) + second_tone*sin(2*pi*(f_rf + 250e6)*time))
 rrf rf_src rf_in 50
-blo lo_src 0 v=lo_emf*min(time/0.3e-9, 1)*sin(2*pi*16e9*time)
+blo lo_src 0 v=lo_emf*min(time/0.3e-9, 1)*sin(2*pi*f_lo*time)
 rlo lo_src lo_in 50
 
 * chip on one supply

@@ -45,7 +45,9 @@ let q1_ma = 1e3*(@q.xdut.xq1a.qnpn13g2[ic]+@q.xdut.xq1b.qnpn13g2[ic]+@q.xdut.xq1
 * cbeo is a model constant that VBIC does not report, 8.00e-16*(Nx*0.25)**0.975 with Nx=10 for Q2
 let cbeo_q2 = 8.00e-16*(10*0.25)^0.975
 let cpi_q2 = @q.xdut.xq2.qnpn13g2[cbe]+@q.xdut.xq2.qnpn13g2[cbex]+cbeo_q2
-let lb_cpi = (2*pi*24e9)^2*@l.xdut.xlb.lcoil[inductance]*cpi_q2
+* Lb counts the drawn loop out to the coil and back through the bypass
+let lb_total = @l.xdut.xlb.lcoil[inductance]+@l.xdut.xbase2_route.lroute[inductance]+@l.xdut.xbias2_route.lroute[inductance]
+let lb_cpi = (2*pi*24e9)^2*lb_total*cpi_q2
 let q1_vce_v = v(xdut.cascode)
 echo "q1_ma = $&q1_ma"
 echo "q1_vce_v = $&q1_vce_v"
@@ -61,6 +63,23 @@ alter @vsource[acmag] = 2
 ac lin 21 23.5e9 24.5e9
 let s11 = db(v(rf_in)-1)
 meas ac s11_max_db max s11
+
+* peak of the LNA and balun at the gm bases
+ac lin 201 15e9 35e9
+let drive = mag(v(rf_p)-v(rf_n))
+let point = 0
+let best = 0
+while point < length(drive)
+  if drive[point] > drive[best]
+    let best = point
+  end
+  let point = point + 1
+end
+let peak_ghz = real(frequency[best])/1e9
+let drive_24 = mag(v(rf_p)[90]-v(rf_n)[90])
+let peak_loss_db = db(drive[best]/drive_24)
+echo "peak_ghz = $&peak_ghz"
+echo "peak_over_24_db = $&peak_loss_db"
 
 * real part into Q2's emitter, input terminated
 alter @vsource[acmag] = 0

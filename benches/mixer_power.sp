@@ -25,14 +25,10 @@ rrf rf_in 0 50
 .param lo_emf={sqrt(8*50*1e-3*10**(-5/10))}
 blo lo_src 0 v=lo_emf*min(time/0.3e-9, 1)*sin(2*pi*16e9*time)
 rlo lo_src lo_in 50
-xlobalun lo_in 0 lo_in_p 0 lo_in_n balun lp=300p ls=400p k=0.8 ks=0.6 f=16e9
-xloterm lo_in 0 0 rsil w=4u l=27.35u
-xlobuf lo_in_p lo_in_n lo_p lo_n peak_p peak_n vcc 0 ib_lo lo_buffer
-xpeak_p peak_p vcc coil l=150p f=16e9
-xpeak_n peak_n vcc coil l=150p f=16e9
+xlo lo_in lo_p lo_n vcc 0 ib_lo lo_path
 
 * IF buffer as the load, into 100 ohm
-xifbuf mix_if_p mix_if_n if_p if_n vcc 0 ib_if if_buffer
+xif mix_if_p mix_if_n if_p if_n vcc 0 ib_if if_path
 rload if_p if_n 100
 
 .control

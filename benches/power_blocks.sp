@@ -1,4 +1,4 @@
-furlrx power by block: the five blocks as in the top netlist, each on its own supply source
+furlrx power by block: the five blocks and their routes, each block on its own supply source
 .include cells/passives.sp
 .include cells/furlrx.sp
 
@@ -30,21 +30,11 @@ xmix rf_p rf_n vb_gm fold_p fold_n lo_p lo_n mix_if_p mix_if_n vcc_mix 0 ib_mix 
 xfold fold_p fold_n vcc_mix 0 fold_coils
 
 * LO balun, termination and LO buffer with its peaking coils
-xlobalun lo_in 0 lo_in_p 0 lo_in_n balun lp=300p ls=400p k=0.8 ks=0.6 f=16e9
-xloterm lo_in 0 0 rsil w=4u l=27.35u
-xlobuf lo_in_p lo_in_n lo_p lo_n peak_p peak_n vcc_lo 0 ib_lo lo_buffer
-xpeak_p peak_p vcc_lo coil l=150p f=16e9
-xpeak_n peak_n vcc_lo coil l=150p f=16e9
+xlo lo_in lo_p lo_n vcc_lo 0 ib_lo lo_path
 
 * IF buffer into 100 ohm
-xifbuf mix_if_p mix_if_n if_p if_n vcc_if 0 ib_if if_buffer
+xif mix_if_p mix_if_n if_p if_n vcc_if 0 ib_if if_path
 rload if_p if_n 100
-
-* estimated wire loads of the nets that leave the drawn core
-xwire_if_p mix_if_p 0 cparasitic c=8f
-xwire_if_n mix_if_n 0 cparasitic c=8f
-xwire_out_p if_p 0 cparasitic c=15f
-xwire_out_n if_n 0 cparasitic c=15f
 
 .option method=gear reltol=1e-4 klu
 .save i(vbias) i(vlna) i(vmix) i(vlo) i(vif) v(vcc_lna) v(xbias.ptat)

@@ -26,15 +26,19 @@ foreach ramp 100e-9 10e-6 1e-3
   * save the supply, the core current and every HBT terminal node
   * Keep this list in step with the cells, because measure.vce refuses a record that lacks a node.
   save v(vcc) @q.xdut.xbias.xqa.qnpn13g2[ic]
-  save v(if_p) v(if_n) v(xdut.mix_if_p) v(xdut.mix_if_n)
+  save v(xdut.mix_if_p) v(xdut.mix_if_n)
   save v(xdut.xbias.base) v(xdut.xbias.mirror) v(xdut.xbias.ptat)
   save v(xdut.ib_lna) v(xdut.xlna.bias2) v(xdut.xlna.cascode) v(xdut.xlna.emit1) v(xdut.xlna.emitref)
   save v(xdut.xlna.emitsink) v(xdut.xlna.emitturn) v(xdut.xlna.feedgate) v(xdut.xlna.tank) v(xdut.xlna.tap)
   save v(xdut.xlna.stackmid)
   save v(xdut.fold_p) v(xdut.fold_n) v(xdut.xmix.emit_p) v(xdut.xmix.emit_n) v(xdut.xmix.quad_p) v(xdut.xmix.quad_n)
   save v(xdut.xmix.quad_me) v(xdut.xmix.vb_diode) v(xdut.xmix.vquad)
-  save v(xdut.lo_p) v(xdut.lo_n) v(xdut.xlobuf.emit) v(xdut.xlobuf.lo_me) v(xdut.xlobuf.vbias)
-  save v(xdut.xifbuf.drop) v(xdut.xifbuf.sink_base) v(xdut.xifbuf.vbias)
+  save v(xdut.xlo.out_p) v(xdut.xlo.out_n) v(xdut.xlo.xlobuf.emit) v(xdut.xlo.xlobuf.lo_me) v(xdut.xlo.xlobuf.vbias)
+  save v(xdut.xif.out_p) v(xdut.xif.out_n) v(xdut.xif.xifbuf.drop) v(xdut.xif.xifbuf.sink_base) v(xdut.xif.xifbuf.vbias)
+  save v(xdut.xmix.emit_p_route_emit_p) v(xdut.xmix.emit_n_route_emit_n) v(xdut.xmix.fold_p_route_fold_gm_p)
+  save v(xdut.xmix.fold_n_route_fold_gm_n) v(xdut.xmix.quad_p_route_quad_p) v(xdut.xmix.quad_n_route_quad_n)
+  save v(xdut.xmix.if_p_route_if_p) v(xdut.xmix.if_n_route_if_n)
+  save v(xdut.xlo.xlobuf.lo_p_route_out_p) v(xdut.xlo.xlobuf.lo_n_route_out_n)
 
   * run on 3 us past the ramp, until every block has settled
   * A step of ramp/200 stopped the 1 ms ramp at ss_cold with a NaN on a follower's thermal node.

@@ -39,12 +39,12 @@ ON_STATE = (
 GROUPS = (
     (r"xdut\.xmix\.xq[5-8]_", "quad"),
     (r"xdut\.xmix\.(xrbase_|xclo_|xqquad_ref|xrquad_ref|xmpquad|xcvquad)", "quad"),
-    (r"xdut\.(xlobuf|xlobalun|xloterm|xpeak_)", "quad"),
+    (r"xdut\.xlo\.", "quad"),
     (r"rlo$", "quad"),
     (r"xdut\.xmix\.xrl_", "if"),
-    (r"xdut\.xifbuf\.", "if"),
+    (r"xdut\.xif\.", "if"),
     (r"xdut\.xbias\.", "bias"),
-    (r"xdut\.(xlna|xrfbalun|xfold|xmix|xwire_)", "front"),
+    (r"xdut\.(xlna|xrfbalun|xfold|xmix)", "front"),
 )
 
 # terms in the order they are printed

@@ -9,10 +9,17 @@ import tempfile
 from measure.netlist import leaf_terminals
 from measure.vce import required_nodes
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from routes import ROUTES  # noqa: E402
+
 HBT = "npn13g2"
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 FIXTURE = "benches/chain_fixture.sp"
 OUTPUT = "benches/chain_save.sp"
+
+# drawn cells in the chain, whose extraction puts each route's device end on a node of its own
+DRAWN = {"mixer": "xdut.xmix", "lo_buffer": "xdut.xlo.xlobuf"}
+MOVED_TERMINALS = (["npn", "C"], ["npn", "E"], ["mos"])
 
 # vectors that the chain measurements read besides the device terminals
 FIXED = [
@@ -39,7 +46,19 @@ def terminal_nodes(root):
     if not hbts or not mos:
         raise ValueError("the chain holds no HBT or no hv MOS")
     # HBT collector and emitter, MOS drain and source, share terminal places 0 and 2
-    return required_nodes(hbts + mos)
+    return required_nodes(hbts + mos) + route_nodes()
+
+
+def route_nodes(terminals=MOVED_TERMINALS):
+    """Collector, emitter, drain and source nodes that the drawn routes move in the extraction.
+
+    A schematic run has no such node, and ngspice passes over a save of a missing node."""
+    nodes = []
+    for cell, prefix in DRAWN.items():
+        for name, net, _, device_end, _ in ROUTES[cell]:
+            if list(device_end) in terminals:
+                nodes.append(f"{prefix}.{net}_route_{name}")
+    return nodes
 
 
 def save_lines(root):

@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from measure import vce
+from measure import savelist, vce
 from measure.netlist import leaf_terminals
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -61,6 +61,11 @@ def test_vce_max_over_a_ramp_takes_the_later_peak(order):
     assert vce.vce_max(waves, terminals) == pytest.approx(max(order), abs=1e-9)
 
 
+def test_startup_deck_saves_every_hbt_terminal_that_the_routes_move():
+    moved = {f"v({node})" for node in savelist.route_nodes((["npn", "C"], ["npn", "E"]))}
+    assert moved and moved <= set(saved_vectors(DECK))
+
+
 def test_startup_deck_saves_every_hbt_terminal(tmp_path):
     print("reading the HBT terminals of the whole chain")
     required = {f"v({node})" for node in vce.required_nodes(chain_terminals(tmp_path))}
@@ -71,7 +76,8 @@ def test_startup_deck_saves_every_hbt_terminal(tmp_path):
 def test_startup_deck_saves_nothing_else(tmp_path):
     required = {f"v({node})" for node in vce.required_nodes(chain_terminals(tmp_path))}
     saved = set(saved_vectors(DECK))
-    assert saved - required == {CORE_CURRENT}, "the start-up deck saves vectors that it does not measure"
+    moved = {f"v({node})" for node in savelist.route_nodes((["npn", "C"], ["npn", "E"]))}
+    assert saved - required == {CORE_CURRENT} | moved, "the start-up deck saves vectors that it does not measure"
 
 
 def test_save_list_reader_on_a_garbled_deck(tmp_path):

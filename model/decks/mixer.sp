@@ -25,16 +25,8 @@ rlna_out lna_dummy 0 50
 xrfbalun lna_out rf_p vb_gm rf_n 0 rf_balun
 xmix rf_p rf_n vb_gm fold_p fold_n lo_p lo_n mix_if_p mix_if_n vcc 0 ib_mix mixer
 xfold fold_p fold_n vcc 0 fold_coils
-xlobalun lo_in 0 lo_in_p 0 lo_in_n balun lp=300p ls=400p k=0.8 ks=0.6 f=16e9
-xloterm lo_in 0 0 rsil w=4u l=27.35u
-xlobuf lo_in_p lo_in_n lo_p lo_n peak_p peak_n vcc 0 ib_lo lo_buffer
-xpeak_p peak_p vcc coil l=150p f=16e9
-xpeak_n peak_n vcc coil l=150p f=16e9
-xifbuf mix_if_p mix_if_n if_p if_n vcc 0 ib_if if_buffer
-xwire_if_p mix_if_p 0 cparasitic c=8f
-xwire_if_n mix_if_n 0 cparasitic c=8f
-xwire_out_p if_p 0 cparasitic c=15f
-xwire_out_n if_n 0 cparasitic c=15f
+xlo lo_in lo_p lo_n vcc 0 ib_lo lo_path
+xif mix_if_p mix_if_n if_p if_n vcc 0 ib_if if_path
 rload if_p if_n 100
 
 .save v(rf_src) v(lo_src) v(rf_p) v(rf_n) v(lo_p) v(lo_n) v(mix_if_p) v(mix_if_n) v(if_p) v(if_n) v(xbias.ptat)

@@ -17,11 +17,7 @@ xlna rf_in lna_out vcc 0 ib_lna lna
 xrfbalun lna_out rf_p vb_gm rf_n 0 rf_balun
 xmix rf_p rf_n vb_gm fold_p fold_n vcc vcc mix_if_p mix_if_n vcc 0 ib_mix mixer
 xfold fold_p fold_n vcc 0 fold_coils
-xifbuf mix_if_p mix_if_n if_p if_n vcc 0 ib_if if_buffer
-xwire_if_p mix_if_p 0 cparasitic c=8f
-xwire_if_n mix_if_n 0 cparasitic c=8f
-xwire_out_p if_p 0 cparasitic c=15f
-xwire_out_n if_n 0 cparasitic c=15f
+xif mix_if_p mix_if_n if_p if_n vcc 0 ib_if if_path
 rload if_p if_n 100 noisy=0
 
 * quad forcing and IF injection, idle until used
