@@ -39,13 +39,22 @@ $(LAYOUT)/npn13G2.gds: layout/kit_npn.py
 $(LAYOUT)/%.gds: layout/%.tcl $(LAYOUT)/npn13G2.gds
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
 
-# extract the drawn cells and merge each MOS's fingers back into one device
-# Magic writes every finger as a device of its own, which made the chain ten times slower.
+# extract the drawn cells, merge each MOS's fingers back into one device and put in the routes
+# Magic writes every finger as a device of its own, which made the chain ten times slower. The
+# extraction holds capacitance only, so each signal route's series R is read back from the drawing
+# and put in at the route's device end.
 extract: draw
 	@for cell in $(DRAWN); do \
 		signoff extract signoff/furlrx_$$cell.toml $$cell || exit 1; \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+		$(PYTHON) layout/routes.py $(LAYOUT)/$$cell.gds $$cell --json $(LAYOUT)/$$cell.routes.json || exit 1; \
+		$(PYTHON) layout/insert_routes.py build/extracted/$${cell}_merged.spice $(LAYOUT)/$$cell.routes.json \
+			build/extracted/$${cell}_routed.spice || exit 1; \
 	done
+
+# the route estimates between the blocks, from the floorplan table in layout/offcore.py
+cells/routes.sp: layout/offcore.py layout/routes.py
+	$(PYTHON) layout/offcore.py --out $@
 
 # pictures of the drawn cells for the documents
 pictures: $(foreach cell,$(DRAWN),doc/layout_$(cell).png)
@@ -99,7 +108,7 @@ model: extract
 
 # Friis and IIP3 cascade from the model bench's block figures
 budget:
-	tclsh tools/budget.tcl build/blocks.json $(wildcard cells/*.sp model/*.py model/decks/*.sp build/extracted/*_merged.spice)
+	tclsh tools/budget.tcl build/blocks.json $(wildcard cells/*.sp model/*.py model/decks/*.sp build/extracted/*_routed.spice)
 
 # copy the last sign-off run's figures of every configuration into doc/record
 record:
@@ -111,7 +120,7 @@ record:
 SHEET := build/datasheet
 SHEET_CONFIG := sweeps/furlrx_datasheet.toml
 DRAWN_GDS := $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
-EXTRACTED := $(foreach cell,$(DRAWN),build/extracted/$(cell)_merged.spice)
+EXTRACTED := $(foreach cell,$(DRAWN),build/extracted/$(cell)_routed.spice)
 SHEET_INPUTS := $(wildcard cells/*.sp) $(DRAWN_GDS) $(CONFIGS) $(SHEET_CONFIG)
 
 datasheet: doc/datasheet.html

@@ -1,5 +1,6 @@
 """Route read-back on small drawn cells with known answers"""
 
+import math
 import os
 import sys
 
@@ -113,3 +114,18 @@ def test_missing_and_garbled_files_fail(tmp_path):
     garbled.write_bytes(b"not a layout")
     with pytest.raises(routes.RouteError):
         routes.read_back(str(garbled), "probe", ROUTE)
+
+
+def test_committed_block_routes_match_their_generator():
+    import offcore
+    root = os.path.join(os.path.dirname(__file__), "..")
+    with open(os.path.join(root, "cells", "routes.sp")) as handle:
+        assert handle.read() == offcore.netlist(), "cells/routes.sp is out of date: run make cells/routes.sp"
+
+
+def test_block_route_estimate_of_a_known_bar():
+    # 40 um of 10 um TopMetal2: 4 squares at 0.011 ohm, and Grover's bar of 10 um by 3 um section
+    resistance, tc, inductance = __import__("offcore").estimate(40, 10, "topmetal2")
+    assert resistance == pytest.approx(0.044)
+    assert tc == pytest.approx(3800e-6)
+    assert inductance == pytest.approx(0.2 * 40 * (math.log(80 / 13) + 0.5 + 0.2235 * 13 / 40), rel=1e-6)
