@@ -396,7 +396,7 @@ The mixer (627 by 113 um) and the LO buffer pass DRC with no error and match LVS
 
 Magic writes every MOS finger as a device of its own, 283 in the mixer and 168 in the LO buffer, and the chain ran about 30 times slower on that netlist. ``make extract`` merges each device's fingers back into one device with its finger count (``layout/merge_fingers.py``). The chain was still about 5 times slower than on the schematic, with the same time points and Newton iterations, because ngspice's default sparse solver spent 23 of 34 s of a 2 ns run factoring the matrix that the extraction's coupling capacitors fill in. The chain decks select ngspice's KLU solver, which takes a 2 ns run at tt from 33.8 s to 7.7 s and gives the same figures to every printed digit (``chain`` at tt, extracted, 14.4857 dB, -51.4288 dBc and 25.6179 mW with either solver). KLU does not run ``.noise``, so ``cascade_noise``, ``lna_noise`` and ``lna_sp`` keep the default solver.
 
-Magic also writes the body of each rsil segment as a net of its own with no DC path, tied to ground by 1e15 ohm (68 in the mixer, 31 in the LO buffer). The kit's rsil model already holds the body's capacitance. These nets hold whatever charge coupling leaves on them, so the operating-point check leaves them out. With them in, it read 58 mV of drift on one of them at tt.
+Magic also writes the body of each rsil segment as a net of its own with no DC path, tied to ground by 1e15 ohm (68 in the mixer, 98 in the LO buffer). The kit's rsil model already holds the body's capacitance. These nets hold whatever charge coupling leaves on them, so the operating-point check leaves them out. With them in, it read 58 mV of drift on one of them at tt.
 
 Routes and matching
 ~~~~~~~~~~~~~~~~~~~
@@ -423,6 +423,133 @@ Each differential pair of the mixer runs on two adjacent Metal3 levels of its ch
      - 57.00 / 59.68
 
 Two asymmetries remain. Both fold capacitors sit left of the quad, so quad_n runs further to its sink than quad_p, and the fold pair reads 29.45 / 34.35 fF. Mirroring the fold capacitors would add about 150 um of route and 15 fF to the tuned fold_n node, so they stay. In the ABBA-over-BAAB quad, base_p reaches the outer cells of the first row and the inner cells of the second, and base_n the reverse, which gives 3.56 fF from base_p to quad_n against 1.94 fF from base_n to quad_p. The mirrored mixer alone moved the extracted image without mismatch from -51.4 to -55.4 dBc.
+
+LO buffer floorplan
+~~~~~~~~~~~~~~~~~~~
+
+The LO buffer is drawn to a floorplan of 216 by 55 um (11880 um\ :sup:`2`), where the first drawing took 140 by 117 um (16370 um\ :sup:`2`). Every route is drawn by its own lines of ``layout/lo_buffer.tcl``. The cell abuts the mixer's top edge, and its lo_p and lo_n outputs leave the bottom edge exactly 10 um either side of the switching pair's centre line, which lies at x = 108 um. In the sketch below, x and y are in um from the cell's lower-left corner.
+
+::
+
+   y 55 +------------------------------------------------------------------------------------------------+
+        | xcib     rsil chain, 62 segments   xqbias | xrbase_p  xrbase_n | xmref   xcbias  xmpbias  xmpref |
+        | x 1.5    x 24.5 to 74                     |  xcin_p    xcin_n  | xmturn  x 134   x 162    x 188  |
+        |                                           |  y 27.6 to 43.8    |                                 |
+   y 23 | peak_p  xrload_p, x 18 to 75    bands: lo_p near, lo_n far     xrload_n, x 141 to 198   peak_n |
+   y 18 | xmtail_a, 70 fingers     | dummy A B B A A B B A dummy |     xmtail_b, 70 fingers            |
+        | x 9.5 to 73              | dummy B A A B B A A B dummy |     x 143 to 206.5                  |
+   y  3 |                          | bands: lo_n near, lo_p far  |                                     |
+   y  0 +--------------------------+------- lo_p x 98, lo_n x 118 ----+----------------------------------+
+                                  x 76.3                          x 139.7
+
+The switching pair keeps its two common-centroid rows of eight cells a side with a dummy at each end, the upper row at y = 16.97 um as drawn and the lower row at y = 9.5 um upside down, so that both rows turn their bases into the gap between them and their collectors outward. Each net runs on a band 1 um tall (collectors, Metal3) or 1.2 um tall (bases, Metal2), at least 1 um from every other signal net. The tail xmtail is drawn as two generated halves of 70 fingers beside the pair, so the emit bands reach its drains over the dummy columns, and the extraction merges all 140 fingers into the schematic's one device. The loads lie along the upper bands with their lo ends 32.9 um from the centre line, and the input caps sit above the pair. Each base band rises to its cap on a Metal5 strap 4.3 to 7 um off the centre line, between two columns, so that it crosses no collector pad. Each output collects its band above and below the pair on a landing of Metal3 to TopMetal1, 8.5 to 14.5 um off the centre line, and runs down to the bottom edge on TopMetal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Position (um)
+     - Layer
+   * - lo_p, lo_n
+     - bottom
+     - x = 98 and 118
+     - TopMetal1, 6 um wide
+   * - lo_p_in, lo_n_in
+     - top
+     - x = 99 and 117
+     - TopMetal1, 6 um wide
+   * - peak_p, peak_n
+     - left, right
+     - y = 20.8
+     - Metal3, 2.5 um wide
+   * - vcc
+     - right
+     - y = 47.6
+     - Metal3
+   * - gnd
+     - right
+     - y = 17.5
+     - Metal2
+   * - ib
+     - left
+     - y = 10.0
+     - Metal2
+
+``layout/routes.py`` reads the routes back from the drawn GDS. Its figures, with R judged at 105 C against the 2 ohm and 50 pH budget of a 16 GHz LO route, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - R at 27 C (ohm)
+     - R at 105 C (ohm)
+     - L (pH)
+     - Length (um)
+   * - out_p / out_n
+     - 0.700 / 0.693
+     - 0.892 / 0.883
+     - 6.8 / 2.5
+     - 14.5 / 8.4
+   * - load_p / load_n
+     - 1.313 / 1.261
+     - 1.672 / 1.605
+     - 10.5 / 6.6
+     - 17.8 / 14.6
+   * - peak_p / peak_n
+     - 0.930 / 0.930
+     - 1.184 / 1.184
+     - 11.0 / 11.0
+     - 18.3 / 18.3
+   * - in_p / in_n
+     - 0.044 / 0.044
+     - 0.057 / 0.057
+     - 4.1 / 4.1
+     - 11.8 / 11.8
+   * - base_p / base_n
+     - 1.111 / 1.189
+     - 1.414 / 1.513
+     - 6.2 / 8.5
+     - 14.1 / 17.2
+   * - emit
+     - 0.472
+     - 0.601
+     - 5.3
+     - 14.2
+
+The p and n routes differ where the common-centroid pattern puts each net's cells at different places. Under the output at x = 98 the upper cell is lo_p and the lower one lo_n, and the same holds at x = 118, so out_n reaches the bottom edge from a lower cell and out_p from an upper one.
+
+The short routes carry more capacitance than the first drawing's 0.5 um tracks, and the outputs now run 20 um to the mixer's edge, where the first drawing stopped in the middle of the cell. The extracted capacitance (C only, ``make extract``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net or pair
+     - Before, p / n (fF)
+     - After, p / n (fF)
+   * - lo
+     - 14.20 / 14.74
+     - 30.92 / 30.68
+   * - base
+     - 21.79 / 21.42
+     - 24.55 / 24.89
+   * - lo_p to base_p, lo_n to base_n
+     - 0.57 / 0.70
+     - 1.54 / 1.66
+   * - lo_n to base_p, lo_p to base_n
+     - 0.33 / 0.40
+     - 0.80 / 0.67
+   * - lo to emit
+     - 1.91 / 1.91
+     - 5.38 / 5.10
+   * - lo_p to lo_n
+     - 3.09
+     - 5.48
+   * - emit
+     - 253.6
+     - 294.5
+
+The image without mismatch depends strongly on the balance between the two sides. On this layout at tt, with the first drawn mixer, 1 fF added from lo_p to ground moves the image from -55.1 to -53.5 dBc, 1 fF from base_p to ground to -54.6 dBc, 1 fF from lo_n to base_p to -65.9 dBc and 1 fF from lo_p to base_p to -62.5 dBc. The conversion gain moves by at most 0.01 dB. The layout therefore keeps every p and n coupling within 0.3 fF of its partner, and a redrawn mixer should be checked the same way. With ``signoff sim signoff/furlrx.toml chain --corner tt --samples 0`` the chain gives 13.323 dB of conversion gain, an image of -56.34 dBc and 25.752 mW, where the first drawing gave 13.33 dB, -55.5 dBc and 25.76 mW. The cell alone draws 5.19 mW in ``signoff run signoff/furlrx_lo_buffer.toml``.
 
 Image rejection under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -670,6 +797,9 @@ Mixer and LO buffer
 
 * On a 100 ns ramp the quad carried 1.578 V at ff_cold and 1.541 V at tt with 1.58 V, about 45 ns after the ramp, because the quad sinks pulled the quad emitters to ground while the quad bases were still rising. Returning the quad base capacitor to vcc did not help. A hold device now shorts the sink gate until the quad base bias turns its sense device on, so the sinks start after the bases, and the quad stays under the LO pair's 1.436 V at ff_cold in the start-up runs of the start-up table.
 * The drawn mixer needed 20 um PMOS fingers in the two wide mirror devices, so that no point lies over 20 um from its well tie, and every long rsil is a chain of straight segments, each about 1.3 um shorter per joint than an even split to make up for the 18 ohm of its two end contacts.
+* The first floorplan of the LO buffer met every route budget with wide bands at the minimum space, a Metal3 plate over each tail half and a Metal2 bar along each row of emitters. It carried 70 fF on each LO output and 46 fF on each base, 25 fF from lo_p to lo_n, and the image at tt fell from -55.5 to -50.4 dBc. Two Metal3 bands at the minimum space couple about 0.18 fF per um. The bands are now 1 or 1.2 um tall and at least 1 um from other signal nets, the outer columns reach their band on a 0.6 um Metal2 riser, and the tail drains meet on Metal3 fingers, which brought each output to 34 fF.
+* Dropping the Metal4 that ran beside each band from the load to the output landing saved 3 fF a side but left load_p at 2.53 ohm at 105 C, over the 2 ohm budget, because the load's current crossed the cuts of a single cell. The Metal4 is back, and the loads moved 3.7 um inward, with the ground risers beside the substrate taps, which gives 1.67 ohm.
+* With the totals balanced, the image at tt still read -53.6 dBc. Both base straps rise to the caps above the pair, so they crossed the upper row's outer-column collectors, which are all lo_n, and the lo_n band above that row lies 3 um nearer the caps than the lo_p band. lo_n coupled 2.38 fF to base_n against 2.03 fF from lo_p to base_p, and 1.00 fF to base_p against 0.70 fF from lo_p to base_n. The straps now rise between the third and fourth columns, over no collector pad, both start from the lower base band, and the caps sit 3 um higher. The differences are 0.12 and 0.13 fF, and the image reads -56.3 dBc.
 
 LNA
 ~~~
