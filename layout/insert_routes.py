@@ -63,7 +63,9 @@ def insert(lines, routes, inductance=False):
             words[hits[0]] = node
             lines[index] = " ".join(words)
             count += 1
-        if count != route["devices"]:
+        # a MOS drawn as several subcells is one device once its fingers are merged
+        merged = device_end == ("mos",) and 1 <= count <= route["devices"]
+        if count != route["devices"] and not merged:
             raise InsertError(f"{route['name']}: {count} {'/'.join(device_end)} pins on {net} in the netlist, "
                               f"{route['devices']} in the layout")
 

@@ -74,3 +74,10 @@ def test_garbled_inputs_fail(tmp_path):
     assert insert_routes.main(["insert_routes.py", str(netlist), str(routes), str(out)]) == 1
     assert insert_routes.main(["insert_routes.py", str(tmp_path / "none"), str(routes), str(out)]) == 1
     assert not out.exists()
+
+
+def test_a_mos_drawn_in_two_parts_is_one_merged_device():
+    out = insert_routes.insert(CELL, [route("sink", "quad", ["mos"], ["port"], 2)])
+    assert "X5 quad_route_sink gate gnd gnd sg13_hv_nmos w=440u l=0.5u ng=44" in out
+    with pytest.raises(insert_routes.InsertError):
+        insert_routes.insert(CELL, [route("tail", "gate", ["mos"], ["port"], 2)])
