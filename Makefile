@@ -61,11 +61,25 @@ layout: draw
 		signoff run signoff/furlrx_$$cell.toml || exit 1; \
 	done
 
+# run the drawn cells' configurations on one core each beside the chain's, and print their
+# logs after it, because the chain's faults start only when its rows are done
+SIGNOFF_JOBS ?= $(shell nproc)
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: extract
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config -j 1 > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+		cat build/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 sim: extract
 	@for bench in $(BENCHES); do \

@@ -11,7 +11,7 @@ foreach phase 0 90
   reset
 
   * solve the operating point by a cold-start transient, as chain_fixture.sp explains
-  optran 0 0 0 0.2n 4u 0
+  optran 0 0 0 1n 4u 0
   tran 0.5p 10n 0 0.5p
   write chain_low_p{$phase}.raw
 end

@@ -23,10 +23,11 @@ rload if_p if_n 100
 * default sparse solver, which spent most of each step factoring the filled-in matrix.
 .option method=gear reltol=1e-4 klu
 
-* Each deck solves its operating point by ngspice's optran, a 4 us transient from zero at 0.2 ns
+* Each deck solves its operating point by ngspice's optran, a 4 us transient from zero at 1 ns
 * steps with every source on, given again after every reset, which clears it. Newton, gmin and
 * source stepping find the whole chain's DC point only by chance (at ss_cold they failed at 1.38 V
 * and 1.40 V and passed at 1.39 V, and they failed at ff_cold with the extracted core), and a failed
 * attempt leaves NaN in an HBT thermal node, which KLU cannot factor. The start ends within 0.2 uV
-* of the DC solution and takes the bias core through its own start-up. Steps of 1 ns failed at
-* ss_hot on the lowered supply.
+* of the DC solution and takes the bias core through its own start-up. Steps of 1 ns and 0.2 ns
+* give the same operating point to every digit written, and 1 ns takes a quarter of the time.
+* Steps of 1 ns once failed at ss_hot on the lowered supply, on an earlier circuit.

@@ -17,7 +17,7 @@ foreach dbm -40 -25
     reset
 
     * solve the operating point by a cold-start transient, as chain_fixture.sp explains
-    optran 0 0 0 0.2n 4u 0
+    optran 0 0 0 1n 4u 0
     tran 0.5p 10n 0 0.5p
     write chain_{$tag}_p{$phase}.raw
   end

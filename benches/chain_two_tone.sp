@@ -16,7 +16,7 @@ foreach dbm -40 -35
   reset
 
   * solve the operating point by a cold-start transient, as chain_fixture.sp explains
-  optran 0 0 0 0.2n 4u 0
+  optran 0 0 0 1n 4u 0
   tran 0.5p 14n 0 0.5p
   write chain_tone_{$tag}.raw
 end

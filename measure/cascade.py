@@ -10,6 +10,7 @@ import numpy as np
 
 from measure import chain
 from measure.rawfile import read_raw
+from measure.vce import worst_over
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -168,6 +169,7 @@ def read_run(folder, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--root", default=os.getcwd())
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no run folder: set SIGNOFF_DIR or give --folder")
@@ -220,6 +222,11 @@ def main(argv=None):
     chain.report("transition_fraction", fraction)
     for term in TERMS:
         chain.report(f"share_{term}", result["terms"][term] / added)
+
+    # largest Vce over the conversion transients and the power-up transient
+    print("reading Vce over the transients", file=sys.stderr)
+    records = [run.waves for run in conversion["runs"]] + [read_run(folder, "settle.raw")]
+    chain.report("vce_max_v", worst_over(folder, records, arguments.root))
     return 0
 
 

@@ -160,8 +160,8 @@ def intercept(low, high):
     return figures
 
 
-def hbt_vce(folder, runs, root):
-    return worst_over(folder, [run.waves for run in runs], root)
+def hbt_vce(folder, runs, root, deck=None):
+    return worst_over(folder, [run.waves for run in runs], root, deck)
 
 
 def report(name, value):
@@ -170,7 +170,7 @@ def report(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["chain", "p1db", "supply", "settle", "two_tone"])
+    parser.add_argument("mode", choices=["chain", "p1db", "supply", "settle", "two_tone", "image"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--root", default=os.getcwd())
     parser.add_argument("--ripple-mv", type=float, default=20.0)
@@ -195,6 +195,11 @@ def main(argv=None):
             report("cg_high_db", large["cg_db"])
             report("compression_db", small["cg_db"] - large["cg_db"])
         report("vce_max_v", hbt_vce(folder, runs, arguments.root))
+    elif arguments.mode == "image":
+        short = gains(folder, "image")
+        report("image_dbc", short["image_dbc"])
+        report("cg_db", short["cg_db"])
+        report("vce_max_v", hbt_vce(folder, short["runs"], arguments.root))
     elif arguments.mode == "two_tone":
         runs = [Run(os.path.join(folder, f"chain_tone_{tag}.raw")) for tag in ("low", "high")]
         for name, value in intercept(two_tone(runs[0]), two_tone(runs[1])).items():

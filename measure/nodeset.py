@@ -18,6 +18,9 @@ wrnodev {ic}
 .endc
 .end
 """
+# The start ends on Newton's solution, so its step sets only its cost: 1 ns and 0.2 ns gave the
+# chain's node voltages to every digit written. The finer step is kept for a start that fails.
+START_STEPS = ("1n", "0.2n")
 IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
@@ -39,7 +42,7 @@ def circuit_part(deck):
     return "\n".join(line for line in lines[:starts[0]] if line.strip().lower() != ".end") + "\n"
 
 
-def start_deck(circuit, ic_name, step="0.2n"):
+def start_deck(circuit, ic_name, step=START_STEPS[0]):
     """A deck that solves the circuit by a cold-start transient and writes its node voltages."""
     return circuit + START_CONTROL.format(step=step, ic=ic_name)
 
@@ -77,17 +80,28 @@ def run_ngspice(deck_path, folder, log_path):
     return text
 
 
-def write_nodeset(circuit, folder, name):
-    """Solve a circuit by a cold-start transient and write NAME.nodeset in the folder."""
+def write_nodeset(circuit, folder, name, steps=START_STEPS):
+    """Solve a circuit by a cold-start transient and write NAME.nodeset in the folder.
+
+    Each step of steps is tried in turn until a start finishes and writes its node voltages."""
     ic_name = f"{name}.ic"
     start_path = os.path.join(folder, f"{name}_start.sp")
-    with open(start_path, "w") as handle:
-        handle.write(start_deck(circuit, ic_name))
     ic_path = os.path.join(folder, ic_name)
-    if os.path.exists(ic_path):
-        os.remove(ic_path)
-    progress(f"nodeset: cold-start transient of {name}")
-    run_ngspice(start_path, folder, os.path.join(folder, f"{name}_start.log"))
+    for number, step in enumerate(steps):
+        with open(start_path, "w") as handle:
+            handle.write(start_deck(circuit, ic_name, step))
+        if os.path.exists(ic_path):
+            os.remove(ic_path)
+        progress(f"nodeset: cold-start transient of {name} at {step} steps")
+        try:
+            run_ngspice(start_path, folder, os.path.join(folder, f"{name}_start.log"))
+        except NodesetError as error:
+            if number + 1 == len(steps):
+                raise
+            progress(f"nodeset: {error}")
+            continue
+        if os.path.exists(ic_path):
+            break
     if not os.path.exists(ic_path):
         raise NodesetError(f"{name}_start.sp wrote no node voltages")
     with open(ic_path) as handle:

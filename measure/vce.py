@@ -41,9 +41,9 @@ def node_voltage(waves, node, owner):
     return waves[key]
 
 
-def worst_over(folder, records, root):
-    """Worst Vce over several records of the deck run.sp in folder."""
-    terminals = leaf_terminals(os.path.join(folder, "run.sp"), root)
+def worst_over(folder, records, root, deck=None):
+    """Worst Vce over several records of one deck, by default run.sp in folder."""
+    terminals = leaf_terminals(deck or os.path.join(folder, "run.sp"), root)
     return max(vce_max(waves, terminals) for waves in records)
 
 

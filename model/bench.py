@@ -1,5 +1,6 @@
 """Model bench: block simulations, the transistor chain and the model's records"""
 
+import argparse
 import math
 import os
 import re
@@ -135,7 +136,11 @@ class Simulator:
             for raw in records:
                 if os.path.exists(os.path.join(self.folder, raw)):
                     os.remove(os.path.join(self.folder, raw))
-            figures = self.run(name, dict(values, OPTRAN_STEP=step))
+            try:
+                figures = self.run(name, dict(values, OPTRAN_STEP=step))
+            except BenchError as error:
+                progress(f"model: {error} with an optran step of {step}")
+                continue
             missing = [raw for raw, stop in records.items() if not self.complete(raw, stop)]
             if not missing:
                 return figures
@@ -296,7 +301,11 @@ def model_figures(model):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--without-chain", action="store_true",
+                        help="run the block decks and the model alone, without the transistor chain")
+    arguments = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -309,17 +318,17 @@ def main():
     jobs = max(1, int(os.environ.get("MODEL_JOBS", "1")))
     simulator = Simulator(folder, header, netlist, os.getcwd())
     try:
-        return figures(simulator, vdd, corner, jobs)
+        return figures(simulator, vdd, corner, jobs, not arguments.without_chain)
     finally:
         simulator.stop()
 
 
-def figures(simulator, vdd, corner, jobs):
+def figures(simulator, vdd, corner, jobs, with_chain=True):
     folder = simulator.folder
     small_emf, large_emf = emf_of_dbm(SMALL_DBM), emf_of_dbm(LARGE_DBM)
 
     # start the transistor chain beside the block benches when more than one job may run
-    chain_job = simulator.start("chain", {}) if jobs > 1 else None
+    chain_job = simulator.start("chain", {}) if with_chain and jobs > 1 else None
 
     # LNA and IF buffer small-signal, then the LNA's compression
     static = static_blocks(simulator, vdd)
@@ -337,10 +346,12 @@ def figures(simulator, vdd, corner, jobs):
     lna_small, lna_cubic_term = lna_cubic(folder)
 
     # transistor chain at -40 dBm
-    if chain_job is None:
-        chain_job = simulator.start("chain", {})
-    simulator.finish(chain_job)
-    transistors = chain_measure.gains(folder, "low")
+    transistors = None
+    if with_chain:
+        if chain_job is None:
+            chain_job = simulator.start("chain", {})
+        simulator.finish(chain_job)
+        transistors = chain_measure.gains(folder, "low")
 
     # noise referred to each block's input
     if_gain = static["if_gain"]
@@ -354,22 +365,26 @@ def figures(simulator, vdd, corner, jobs):
 
     # write the parameters and run the model from the file alone
     path = os.path.join(folder, "blocks.json")
-    params.write(path, built, mixer["lo_level"], mixer["lo_slope"], {
+    run = {
         "corner": corner,
         "run_folder": folder,
         "vdd": vdd,
         "lo_amplitude_v": mixer["lo_amplitude_v"],
         "mixer_drive_v": mixer["drive_v"],
-        "chain_cg_db": transistors["cg_db"],
-        "chain_image_dbc": transistors["image_dbc"],
-    })
+    }
+    if transistors:
+        run.update({"chain_cg_db": transistors["cg_db"], "chain_image_dbc": transistors["image_dbc"]})
+    params.write(path, built, mixer["lo_level"], mixer["lo_slope"], run)
     model = params.load(path)
 
     cg = model.transducer_db(SMALL_DBM)
     report("cg_db", cg)
-    report("cg_chain_db", transistors["cg_db"])
-    report("cg_error_db", abs(cg - transistors["cg_db"]))
-    report("image_chain_dbc", transistors["image_dbc"])
+    if transistors:
+        report("cg_chain_db", transistors["cg_db"])
+        report("cg_error_db", abs(cg - transistors["cg_db"]))
+        report("image_chain_dbc", transistors["image_dbc"])
+        report("vce_max_v", chain_measure.hbt_vce(folder, transistors["runs"], os.getcwd(),
+                                                  os.path.join(folder, "chain.sp")))
     for name, value in model_figures(model).items():
         report(name, value)
     for stage in model.stages:

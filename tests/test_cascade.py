@@ -95,7 +95,7 @@ def window_volts(celsius=27.0):
     return cascade.SWITCHING_WINDOW_VT * cascade.BOLTZMANN * (celsius + 273.15) / cascade.CHARGE
 
 
-def write_folder(folder, switched, balanced, source, transfer=TRANSFER):
+def write_folder(folder, switched, balanced, source, transfer=TRANSFER, settle_vce=1.2):
     time = np.arange(0, 2.5e-9, 0.25e-12)
     amplitude = window_volts() / math.sin(math.pi * FRACTION / 2)
     for phase in (0, 90):
@@ -103,6 +103,17 @@ def write_folder(folder, switched, balanced, source, transfer=TRANSFER):
                   plot="Transient Analysis")
     write_raw(str(folder / "cascade_switched.raw"), noise_vectors(switched, source, transfer))
     write_raw(str(folder / "cascade_balanced.raw"), noise_vectors(balanced))
+
+    # one HBT from vcc to the positive quad base, so Vce is 0.5 V less half the LO drive in the
+    # transients, and settle_vce at the end of the power-up record
+    (folder / "run.sp").write_text("cascade case\nxq1 vcc if_p xdut.xmix.base_p 0 npn13G2\n.end\n")
+    ramp = np.linspace(0, 2.6e-6, 101)
+    write_raw(str(folder / "settle.raw"), {
+        "time": ramp,
+        "v(vcc)": np.minimum(ramp / 100e-9, 1.0) * 1.5,
+        "v(xdut.xmix.base_p)": 1.5 - np.minimum(ramp / 2.6e-6, 1.0) * settle_vce,
+    }, plot="Transient Analysis")
+    return 0.5 + amplitude / 2
 
 
 def figures(text):
@@ -247,6 +258,25 @@ def test_script_prints_the_hand_figure(tmp_path, capsys):
     assert found["transition_fraction"] == pytest.approx(FRACTION, abs=0.005)
     assert found["share_front"] == pytest.approx(3 / 11, abs=0.005)
     assert sum(value for name, value in found.items() if name.startswith("share_")) == pytest.approx(1)
+
+
+@pytest.mark.parametrize("settle_vce", [1.2, 0.55])
+def test_vce_is_the_worst_of_every_transient(tmp_path, capsys, settle_vce):
+    print(f"Vce of the power-up record {settle_vce} V against the conversion transients")
+    switched, balanced, source = known_psd()
+    conversion_vce = write_folder(tmp_path, switched, balanced, source, settle_vce=settle_vce)
+    assert 0.55 < conversion_vce < 1.2
+    assert cascade.main(["--folder", str(tmp_path), "--root", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["vce_max_v"] == pytest.approx(max(settle_vce, conversion_vce), abs=1e-3)
+
+
+def test_missing_power_up_record_fails(tmp_path):
+    switched, balanced, source = known_psd()
+    write_folder(tmp_path, switched, balanced, source)
+    os.remove(tmp_path / "settle.raw")
+    with pytest.raises(FileNotFoundError):
+        cascade.main(["--folder", str(tmp_path), "--root", str(tmp_path)])
 
 
 def test_frozen_gain_far_from_the_transient_fails(tmp_path):

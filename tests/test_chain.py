@@ -240,6 +240,39 @@ def test_supply_mode_ghost_level(tmp_path, capsys):
     assert float(figures["ghost_dbc"]) == pytest.approx(-52.8, abs=0.2)
 
 
+@pytest.mark.parametrize("image", [0.003, 0.0001])
+def test_image_mode_reads_the_short_records(tmp_path, capsys, image):
+    print(f"image of {image} V against 0.1 V over 2 ns records")
+    time = np.arange(0, 2e-9 + 0.25e-12, 0.5e-12)
+    (tmp_path / "run.sp").write_text("image case\nxq1 vcc if_p 0 0 npn13G2\n.end\n")
+    for phase in (0, 90):
+        if_diff = tone(time, 0.1, 8e9, phase) + tone(time, image, 8e9, -phase)
+        write_chain_record(tmp_path / f"chain_image_p{phase}.raw", time, phase, if_diff)
+    assert chain.main(["image", "--folder", str(tmp_path), "--root", ROOT]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["image_dbc"]) == pytest.approx(20 * math.log10(image / 0.1), abs=0.01)
+    assert float(figures["vce_max_v"]) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_image_mode_without_its_records_fails(tmp_path):
+    make_folder(tmp_path, ["low"], [0.1])
+    with pytest.raises(OSError):
+        chain.main(["image", "--folder", str(tmp_path), "--root", ROOT])
+
+
+def test_vce_of_a_named_deck(tmp_path):
+    print("the deck of the records, not run.sp, names the HBTs")
+    (tmp_path / "run.sp").write_text("other circuit\nxq1 vcc b low 0 npn13G2\n.end\n")
+    (tmp_path / "chain.sp").write_text("model chain\nxq1 vcc b high 0 npn13G2\n.end\n")
+    time = np.linspace(0, 1e-9, 11)
+    waves = {"time": time, "v(vcc)": np.full_like(time, 1.5), "v(low)": np.zeros_like(time),
+             "v(high)": np.full_like(time, 0.4)}
+    assert vce.worst_over(str(tmp_path), [waves], ROOT) == pytest.approx(1.5)
+    assert vce.worst_over(str(tmp_path), [waves], ROOT, str(tmp_path / "chain.sp")) == pytest.approx(1.1)
+    with pytest.raises(NetlistError):
+        vce.worst_over(str(tmp_path), [waves], ROOT, str(tmp_path / "missing.sp"))
+
+
 def test_missing_run_fails(tmp_path):
     make_folder(tmp_path, ["low"], [0.1])
     with pytest.raises(OSError):

@@ -57,3 +57,40 @@ def test_missing_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         nodeset.main([os.path.join(CASES, "nodeset_diode.sp")])
+
+
+def fake_ngspice(folder, failing_step):
+    """An ngspice stand-in that fails a start at failing_step and otherwise writes one node."""
+    script = folder / "ngspice"
+    script.write_text(
+        "#!/bin/sh\n"
+        f"if grep -q 'optran 0 0 0 {failing_step} ' \"$2\"; then echo 'Error: timestep too small'; exit 1; fi\n"
+        "ic=$(sed -n 's/^wrnodev //p' \"$2\")\n"
+        "echo '.ic v(mid) = 1.25' > \"$ic\"\n"
+        "exit 0\n")
+    script.chmod(0o755)
+
+
+def test_failed_start_is_retried_at_the_finer_step(tmp_path, monkeypatch):
+    print("a start that fails at 1 ns is run again at 0.2 ns")
+    fake_ngspice(tmp_path, "1n")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    path = nodeset.write_nodeset("title\nr1 mid 0 1k\n", str(tmp_path), "case")
+    assert open(path).read().splitlines()[1] == ".nodeset v(mid)=1.25"
+    assert "optran 0 0 0 0.2n 4u 0" in (tmp_path / "case_start.sp").read_text()
+
+
+def test_first_step_that_works_is_kept(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "0.2n")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    nodeset.write_nodeset("title\nr1 mid 0 1k\n", str(tmp_path), "case")
+    assert "optran 0 0 0 1n 4u 0" in (tmp_path / "case_start.sp").read_text()
+
+
+def test_start_that_fails_at_every_step_fails(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Error: timestep too small'\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(nodeset.NodesetError):
+        nodeset.write_nodeset("title\nr1 mid 0 1k\n", str(tmp_path), "case")
