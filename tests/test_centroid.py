@@ -11,11 +11,12 @@ import centroid  # noqa: E402
 
 PITCH_X = 6.3
 PITCH_Y = 6.71
+QUAD_PITCH_Y = 7.16
 
-# quad rows and gm row as drawn
-QUAD = [["xqd_1", "xq5_1", "xq7_1", "xq6_1", "xq8_1", "xqd_2"],
-        ["xqd_3", "xq6_2", "xq8_2", "xq5_2", "xq7_2", "xqd_4"]]
-GM = "abbaabbaabbaabbaabba"
+# quad rows and gm rows as drawn, the gm pair in four rows of five
+QUAD = [["xqd_1", "xq5_1", "xq6_1", "xq7_1", "xq8_1", "xqd_2"],
+        ["xqd_3", "xq6_2", "xq5_2", "xq8_2", "xq7_2", "xqd_4"]]
+GM = ["aaaaa", "bbbbb", "bbbbb", "aaaaa"]
 
 
 def drawn_places():
@@ -23,13 +24,14 @@ def drawn_places():
     places = {}
     for row, names in enumerate(QUAD):
         for column, name in enumerate(names):
-            places[name] = (200 + column * PITCH_X, -row * PITCH_Y)
+            places[name] = ((column - 2.5) * PITCH_X, 41.16 - row * QUAD_PITCH_Y)
     count = {"a": 0, "b": 0}
-    for column, side in enumerate(GM):
-        count[side] += 1
-        device = "xq3" if side == "a" else "xq4"
-        places[f"{device}_{count[side]}"] = (column * PITCH_X, 0.0)
-    places["xqvb"] = (300.0, 0.0)
+    for row, sides in enumerate(GM):
+        for column, side in enumerate(sides):
+            count[side] += 1
+            device = "xq3" if side == "a" else "xq4"
+            places[f"{device}_{count[side]}"] = ((column - 2) * PITCH_X, 26.93 - row * PITCH_Y)
+    places["xqvb"] = (-78.2, 76.0)
     return places
 
 
@@ -76,8 +78,8 @@ def test_swapped_quad_cells_fail(tmp_path):
     places["xq5_2"], places["xq6_2"] = places["xq6_2"], places["xq5_2"]
     path = write_gds(tmp_path / "mixer.gds", places)
     dx, _ = centroid.offsets(centroid.device_centres(path, "mixer"))["quad"]
-    # two pitches apart, so A moves half a pitch left and B half a pitch right
-    assert dx == pytest.approx(PITCH_X, abs=1e-9)
+    # one pitch apart, so A moves a quarter pitch left and B a quarter pitch right
+    assert dx == pytest.approx(PITCH_X / 2, abs=1e-9)
     assert centroid.main([path]) == 1
 
 
