@@ -77,10 +77,12 @@ xq8_1 if_n base_p quad_n gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq5_1
 xq8_2 if_n base_p quad_n gnd npn13G2 Nx=1 le=0.9u we=0.07u ; as xq5_1
 
 * IF loads
-xrl_p_1 vcc l_p_1 gnd rsil w=1.5u l=31.06u ; 300 ohm, narrow to keep its own capacitance off the 8 GHz pole, drawn as 2 straight segments of 31.06 um
-xrl_p_2 l_p_1 if_p gnd rsil w=1.5u l=31.06u ; as xrl_p_1
-xrl_n_1 vcc l_n_1 gnd rsil w=1.5u l=31.06u ; as xrl_p, drawn as 2 straight segments of 31.06 um
-xrl_n_2 l_n_1 if_n gnd rsil w=1.5u l=31.06u ; as xrl_n_1
+xrl_p_1 vcc l_p_1 gnd rsil w=1.5u l=20.277u ; 300 ohm, narrow to keep its own capacitance off the 8 GHz pole, drawn as 3 straight segments of 20.277 um
+xrl_p_2 l_p_1 l_p_2 gnd rsil w=1.5u l=20.277u ; as xrl_p_1
+xrl_p_3 l_p_2 if_p gnd rsil w=1.5u l=20.277u ; as xrl_p_1
+xrl_n_1 vcc l_n_1 gnd rsil w=1.5u l=20.277u ; as xrl_p, drawn as 3 straight segments of 20.277 um
+xrl_n_2 l_n_1 l_n_2 gnd rsil w=1.5u l=20.277u ; as xrl_n_1
+xrl_n_3 l_n_2 if_n gnd rsil w=1.5u l=20.277u ; as xrl_n_1
 
 * LO coupling
 xclo_p lo_p base_p cap_cmim w=13u l=13u ; 250 fF against about 30 fF of quad bases

@@ -392,37 +392,169 @@ ngspice 45 writes into freed memory when an operating point is solved after a tr
 The drawn core
 --------------
 
-The mixer (627 by 113 um) and the LO buffer pass DRC with no error and match LVS in their own configurations, where each block's power is taken on its extraction at tt (``signoff run signoff/furlrx_mixer.toml`` and ``furlrx_lo_buffer.toml``). Every bench of ``signoff/furlrx.toml`` simulates the C-only extraction of both cells (``make extract``), with the LNA, IF buffer and bias as schematics.
+The mixer (190 by 131 um) and the LO buffer pass DRC with no error and match LVS in their own configurations, where each block's power is taken on its extraction at tt (``signoff run signoff/furlrx_mixer.toml`` and ``furlrx_lo_buffer.toml``). Every bench of ``signoff/furlrx.toml`` simulates the C-only extraction of both cells (``make extract``), with the LNA, IF buffer and bias as schematics.
 
 Magic writes every MOS finger as a device of its own, 283 in the mixer and 168 in the LO buffer, and the chain ran about 30 times slower on that netlist. ``make extract`` merges each device's fingers back into one device with its finger count (``layout/merge_fingers.py``). The chain was still about 5 times slower than on the schematic, with the same time points and Newton iterations, because ngspice's default sparse solver spent 23 of 34 s of a 2 ns run factoring the matrix that the extraction's coupling capacitors fill in. The chain decks select ngspice's KLU solver, which takes a 2 ns run at tt from 33.8 s to 7.7 s and gives the same figures to every printed digit (``chain`` at tt, extracted, 14.4857 dB, -51.4288 dBc and 25.6179 mW with either solver). KLU does not run ``.noise``, so ``cascade_noise``, ``lna_noise`` and ``lna_sp`` keep the default solver.
 
-Magic also writes the body of each rsil segment as a net of its own with no DC path, tied to ground by 1e15 ohm (68 in the mixer, 31 in the LO buffer). The kit's rsil model already holds the body's capacitance. These nets hold whatever charge coupling leaves on them, so the operating-point check leaves them out. With them in, it read 58 mV of drift on one of them at tt.
+Magic also writes the body of each rsil segment as a net of its own with no DC path, tied to ground by 1e15 ohm (70 in the mixer, 31 in the LO buffer). The kit's rsil model already holds the body's capacitance. These nets hold whatever charge coupling leaves on them, so the operating-point check leaves them out. With them in, it read 58 mV of drift on one of them at tt.
 
-Routes and matching
-~~~~~~~~~~~~~~~~~~~
+Mixer floorplan
+~~~~~~~~~~~~~~~
 
-Each differential pair of the mixer runs on two adjacent Metal3 levels of its channel. At first the p net held the lower level and the n net the upper one over their whole spans, so the two saw different neighbours. The IF, quad emitter and quad base pairs now cross at the quad's centre line, so each pair's routes mirror about it, apart from the 1.4 um crossing itself. The right LO coupling capacitor sat 0.4 um off the mirror of the left one and has been moved. The extracted capacitance of each pair (C only, ``make extract``):
+The mixer is drawn about the quad's vertical centre line, p side left and n side right, with its bottom edge at y = 0. ``layout/mixer.tcl`` places each device and draws every route as rectangles of its own. The quad's rows sit at y = 34.0 and 41.2 um with the collector buses between them, and the LO coupling capacitors sit above the quad. The fold capacitors sit 25 to 52 um either side of the centre line, each over its quad sink, which is drawn as two halves of 22 fingers whose drains reach the emitter bars and the capacitor's bottom plate directly. The gm pair's four rows of five lie under the quad with the degeneration beside its emitter spines, and the IF loads stand upright in the gaps between the quad and the fold capacitors. The tail quarters run along the bottom edge, the two base reference dividers form the left and right columns, and the PMOS mirror fills the top 48 um under the supply planes.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pair
-     - Before, p / n (fF)
-     - After, p / n (fF)
-   * - lo
-     - 3.71 / 3.77
-     - 3.71 / 3.77
-   * - if
-     - 13.75 / 14.88
-     - 14.79 / 14.89
-   * - base
-     - 22.11 / 22.76
-     - 22.57 / 22.83
-   * - quad
-     - 56.06 / 58.74
-     - 57.00 / 59.68
+   * - Port
+     - Edge
+     - Position (um)
+     - Metal
+   * - rf_p, rf_n
+     - bottom
+     - x = -10, +10
+     - Metal2
+   * - fold_p, fold_n
+     - left, right
+     - y = 32
+     - TopMetal1
+   * - lo_p, lo_n
+     - top
+     - x = -10, +10
+     - TopMetal2
+   * - if_p, if_n
+     - right
+     - y = 52.5, 63.5
+     - TopMetal2
+   * - vb_gm, gnd
+     - bottom
+     - x = -90.5, -93
+     - Metal2, Metal3
+   * - vcc
+     - top
+     - x = 90
+     - Metal1
+   * - ib
+     - right
+     - y = 74.9
+     - Metal2
 
-Two asymmetries remain. Both fold capacitors sit left of the quad, so quad_n runs further to its sink than quad_p, and the fold pair reads 29.45 / 34.35 fF. Mirroring the fold capacitors would add about 150 um of route and 15 fF to the tuned fold_n node, so they stay. In the ABBA-over-BAAB quad, base_p reaches the outer cells of the first row and the inner cells of the second, and base_n the reverse, which gives 3.56 fF from base_p to quad_n against 1.94 fF from base_n to quad_p. The mirrored mixer alone moved the extracted image without mismatch from -51.4 to -55.4 dBc.
+Both IF nets leave the band between the quad rows at its right end and climb to TopMetal2 side by side, so their routes match in length although the ports share one edge. The LO feeds leave the whole top plate of their capacitor through TopVia2 and run 70 um straight up on 5 um of TopMetal2. The route read-back of the drawn GDS (``layout/routes.py``) gives every route inside its budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route (p / n)
+     - Layers
+     - Length (um)
+     - R at 27 C (ohm)
+     - R hot (ohm)
+     - L (pH)
+     - Budget
+   * - rf
+     - Metal1 to Metal3
+     - 6.9 / 13.6
+     - 0.28 / 0.65
+     - 0.36 / 0.83
+     - 3.4 / 6.6
+     - 1 ohm, 30 pH
+   * - emit
+     - Metal1, Metal2
+     - 11.1 / 17.8
+     - 0.47 / 0.69
+     - 0.60 / 0.88
+     - 4.8 / 9.3
+     - 1 ohm, 30 pH
+   * - fold_gm
+     - Metal5, TopMetal1
+     - 13.7 / 19.4
+     - 0.51 / 0.53
+     - 0.65 / 0.68
+     - 4.2 / 8.6
+     - 1 ohm, 30 pH
+   * - fold_port
+     - TopMetal1
+     - 43.5
+     - 0.17
+     - 0.21
+     - 26.6 / 26.8
+     - 1 ohm, 30 pH
+   * - quad
+     - Metal2 to Metal4
+     - 19.0 / 18.9
+     - 0.51
+     - 0.64
+     - 9.2 / 8.9
+     - 1 ohm, 30 pH
+   * - sink
+     - Metal2 to Metal4
+     - 18.8 / 18.7
+     - 0.63
+     - 0.80
+     - 9.0 / 8.8
+     - 1 ohm, 30 pH
+   * - base
+     - Metal1 to Metal5
+     - 8.1 / 7.7
+     - 0.67 / 0.63
+     - 0.86 / 0.81
+     - 2.2 / 2.8
+     - 2 ohm, 50 pH
+   * - lo
+     - TopMetal2
+     - 70.0
+     - 0.20
+     - 0.26
+     - 47.5
+     - 2 ohm, 50 pH
+   * - if
+     - Metal1 to TopMetal2
+     - 104.8 / 116.4
+     - 2.17 / 2.02
+     - 2.78 / 2.58
+     -
+     - 3 ohm
+   * - load
+     - Metal1 to Metal3
+     - 14.0 / 20.7
+     - 1.73 / 1.85
+     - 2.20 / 2.35
+     -
+     - 3 ohm
+
+The read-back counts only the metal that carries more than a tenth of the largest local current. A strap much wider than 5 um that ends at a point, such as a port label, therefore reads narrower than drawn (a 10 um fold port strap read 0.26 um and 36 pH), and so does a route that changes metal through a few TopVia2 cuts (an LO feed that stepped up from a TopMetal1 stub read 0.59 um and 56 pH). The fold ports are 5 um wide for that reason, and the LO feeds take TopVia2 over the whole capacitor plate.
+
+Short routes still carry capacitance, because Magic's fringe term is about 30 to 40 aF per um of every metal edge whatever its width. The extracted capacitance of each signal net (C only, ``make extract``), against the first drawing (627 by 113 um, routes packed on Metal3 tracks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First drawing, p / n (fF)
+     - Floorplan, p / n (fF)
+   * - rf
+     - 26.3 / 26.4
+     - 37.8 / 34.9
+   * - emit
+     - 33.1 / 33.2
+     - 32.9 / 32.5
+   * - fold
+     - 29.5 / 34.4
+     - 46.8 / 44.2
+   * - quad
+     - 57.0 / 59.7
+     - 63.4 / 65.6
+   * - base
+     - 22.6 / 22.8
+     - 32.1 / 31.2
+   * - lo
+     - 3.7 / 3.8
+     - 11.5 / 12.0
+   * - if
+     - 14.8 / 14.9
+     - 30.3 / 28.7
+
+On this extraction the chain at tt (``signoff sim signoff/furlrx.toml chain --corner tt --samples 0``) gives 11.23 dB of conversion gain, an image of -54.0 dBc and 25.75 mW, against 13.33 dB, -55.5 dBc and 25.76 mW on the first drawing. The LNA and balun were not retuned for the new gm-base capacitance. Scaling the extracted capacitance of single nets back to the first drawing's values shows where the gain went. On an earlier state of this drawing with the same IF and fold routes, that gave 1.15 dB back for the IF nets, 0.33 dB for the fold nets and 0.05 dB for the quad bases, LO and emitter nets together. Every IF net leaves a 4.7 um band between the quad rows and runs about 75 um to the right edge, and its bus and riser sit near the emitter bars and the other IF net, so about 30 fF a side remains.
 
 Image rejection under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -470,7 +602,7 @@ Each design draws its own samples, because the device count changes the draws. A
 RF tuning on the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gm bases carry about 26 fF a side of wiring inside the drawn mixer, against the 8 fF a side that the schematic's wire estimate held. An AC sweep from the source to the gm bases at tt (RF and LO sources off) peaks near 27 GHz on the schematic and at 24.0 GHz on the extraction, where it is 16.0 dB (from the source EMF), flat within 0.4 dB over 23.5 to 24.5 GHz. The extraction therefore centres the double-tuned LNA and RF balun on the band, and the balun needs no change. The higher gain left the chain with 0.96 dB of compression at -25 dBm at ss_cold (``chain_p1db``, extracted, 93 ohm tank load), 0.04 dB inside its limit. The LNA's tank load went from 93 to 78 ohm, which lowers the gain into the gm bases by 1.2 dB and gives 0.75 dB at ss_cold and 0.67 dB at tt, with 9.0 dB of conversion gain left at ss_hot.
+The gm bases carried about 26 fF a side of wiring inside the first drawn mixer, against the 8 fF a side that the schematic's wire estimate held. An AC sweep from the source to the gm bases at tt (RF and LO sources off) peaks near 27 GHz on the schematic and at 24.0 GHz on the extraction, where it is 16.0 dB (from the source EMF), flat within 0.4 dB over 23.5 to 24.5 GHz. The extraction therefore centres the double-tuned LNA and RF balun on the band, and the balun needs no change. The higher gain left the chain with 0.96 dB of compression at -25 dBm at ss_cold (``chain_p1db``, extracted, 93 ohm tank load), 0.04 dB inside its limit. The LNA's tank load went from 93 to 78 ohm, which lowers the gain into the gm bases by 1.2 dB and gives 0.75 dB at ss_cold and 0.67 dB at tt, with 9.0 dB of conversion gain left at ss_hot. The floorplan drawing carries 38 and 35 fF on the gm bases, and the tuning has not been repeated for it.
 
 Complex-baseband model
 ----------------------
@@ -670,6 +802,13 @@ Mixer and LO buffer
 
 * On a 100 ns ramp the quad carried 1.578 V at ff_cold and 1.541 V at tt with 1.58 V, about 45 ns after the ramp, because the quad sinks pulled the quad emitters to ground while the quad bases were still rising. Returning the quad base capacitor to vcc did not help. A hold device now shorts the sink gate until the quad base bias turns its sense device on, so the sinks start after the bases, and the quad stays under the LO pair's 1.436 V at ff_cold in the start-up runs of the start-up table.
 * The drawn mixer needed 20 um PMOS fingers in the two wide mirror devices, so that no point lies over 20 um from its well tie, and every long rsil is a chain of straight segments, each about 1.3 um shorter per joint than an even split to make up for the 18 ohm of its two end contacts.
+* The first floorplan of the mixer drew its signal routes as full-width stacks of two and three metals. Its extraction carried two to three times the first drawing's wiring capacitance and the chain gave 1.7 dB at tt. With narrower routes on fewer metals it gave 10.3 dB, with the IF nets at 37 and 34 fF.
+* The IF nets then left the quad band at opposite ends, and if_p crossed the core on TopMetal1 to reach the right edge. It carried 9 fF more than if_n, and the image rose from -61 to -47 dBc. Both nets now leave at the right end, and the image reads -54 dBc.
+* The LO feeds on TopMetal1 over the supply planes carried 27 fF a side. On TopMetal2 they carry 12 fF.
+* The quad sinks' drain Metal1, contacted over the whole width of 44 strips a side, put 18 fF from each quad node to the sink gate. Contacts over 30% of each strip give 10.5 fF, and the drains keep most of that length for their vias, which holds the sink route at 0.80 ohm hot.
+* The tail bus crossed under the gm array on Metal4 over the rf plates. A Metal3 via field added to those plates then coupled rf to the tail by 2.4 fF, and the chain lost 0.14 dB at tt. The bus crosses on Metal5, which gave 0.1 dB of that back.
+* rf_n read 2.3 ohm hot, because its Metal2 plate must stay under row 3's base strip and its straps met the plate through one row of Via2 cuts. A Via2 field over the whole plate and 2.5 um straps give 0.83 ohm.
+* LVS found gate bars that crossed guard rings and shorted ib to gnd and gate_p to vcc, and a few base and emitter straps that stopped short of their bus. DRC found Metal1 0.21 um from a gate contact where a wide bus merged ring contacts, 2.4 um gaps between wells, ptap and Metal3 wide-metal spacing, Via2 cuts off the grid where two via areas overlapped in part, and IF load rsil over the quad dummies' substrate ring. The gate bars cross the rings on Metal2 bridges, and the rest were redrawn.
 
 LNA
 ~~~

@@ -193,13 +193,17 @@ foreach row $quad y [list $quad_high $quad_low] flip {1 0} {
     }
 }
 
-# Collector bands between the rows: if_n low and if_p high, on Metal2 to Metal4
-# A cell whose bus is the near one covers it with a full Metal1 pad; a cell that reaches the
-# far bus runs a narrow pad past the near one, left for the lower row and right for the upper.
-set if_n_bus {35.02 37.34}
-set if_p_bus {37.80 40.14}
-set if_left -12.1
-set if_exit 24.2
+# Collector buses between the rows: if_n low and if_p high, on Metal2 and Metal3
+# The buses are narrow and 2.2 um apart, since every fF on an IF node costs gain at the
+# 8 GHz pole. A cell whose bus is the near one covers it with a full Metal1 pad; a cell that
+# reaches the far bus runs a narrow pad past the near one, left for the lower row and right
+# for the upper. Both buses leave the band at its right end, where they climb to TopMetal2
+# side by side: if_n beside the dummy, if_p beside the fold capacitor. if_p also reaches the
+# left end for its load.
+set if_n_bus {35.3 36.5}
+set if_p_bus {38.7 39.9}
+set if_n_ends {-12.1 19.0}
+set if_p_ends {-19.5 24.1}
 foreach column {1 2 3 4} {
     foreach flip {0 1} {
         lassign $quad_cell($column,$flip) name x y collector
@@ -207,41 +211,47 @@ foreach column {1 2 3 4} {
         set near [expr {$flip ? "if_p" : "if_n"}]
         set bus [expr {$collector eq "if_p" ? $if_p_bus : $if_n_bus}]
         lassign $bus bus_low bus_high
+        set low [expr {min($bus_low, [lindex $bar 0])}]
+        set high [expr {max($bus_high, [lindex $bar 1])}]
         if {$collector eq $near} {
-            set low [expr {min($bus_low, [lindex $bar 0])}]
-            set high [expr {max($bus_high, [lindex $bar 1])}]
             rect metal1 [expr {$x - 2.6}] $low [expr {$x + 2.6}] $high
-            via 1 [expr {$x - 2.5}] [expr {$bus_low + 0.1}] [expr {$x + 2.5}] [expr {$bus_high - 0.1}]
+            stack 1 3 [expr {$x - 2.5}] [expr {$bus_low + 0.1}] [expr {$x + 2.5}] [expr {$bus_high - 0.1}]
         } else {
             set side [expr {$flip ? 1 : -1}]
-            set inner [expr {$x + $side * 1.15}]
+            set inner [expr {$x + $side * 1.8}]
             set outer [expr {$x + $side * 2.6}]
-            rect metal1 [expr {$x - 0.925}] {*}[lrange $bar 0 0] [expr {$x + 0.925}] {*}[lrange $bar 1 1]
             rect metal1 [expr {$x - $side * 0.925}] {*}[lrange $bar 0 0] $outer {*}[lrange $bar 1 1]
-            set low [expr {min($bus_low, [lindex $bar 0])}]
-            set high [expr {max($bus_high, [lindex $bar 1])}]
             rect metal1 $inner $low $outer $high
-            via 1 [expr {$x + $side * 1.25}] [expr {$bus_low + 0.1}] [expr {$x + $side * 2.5}] [expr {$bus_high - 0.1}]
+            stack 1 3 [expr {$x + $side * 1.9}] [expr {$bus_low + 0.1}] [expr {$x + $side * 2.5}] [expr {$bus_high - 0.1}]
         }
     }
 }
-foreach bus [list $if_p_bus $if_n_bus] right [list [expr {$if_exit - 2.4}] $if_exit] {
+foreach bus [list $if_p_bus $if_n_bus] ends [list $if_p_ends $if_n_ends] {
     lassign $bus low high
-    rect metal2 $if_left $low $right $high
-    stack 2 4 [expr {$if_left + 0.1}] [expr {$low + 0.1}] [expr {$right - 0.1}] [expr {$high - 0.1}]
+    lassign $ends left right
+    foreach layer {metal2 metal3} {
+        rect $layer $left $low $right $high
+    }
 }
 
 # Emitter bars to the fold capacitors, quad_p left and quad_n right
 # Metal2 joins the two emitter pads of each row in a half; Metal3 and Metal4 carry them over
-# the dummy to the capacitor's bottom plate and the sink below it.
+# the dummy to the capacitor's bottom plate and the sink below it. The bars keep to the pads'
+# outer halves, a micron clear of the collector buses.
 set fold_cap_inner 25.0
 foreach y [list $quad_low $quad_high] flip {0 1} {
-    set low [expr {$flip ? $y - 0.77 : $y - 1.05}]
-    set high [expr {$flip ? $y + 0.785 : $y + 0.77}]
+    set low [expr {$flip ? $y - 0.06 : $y - 1.05}]
+    set high [expr {$flip ? $y + 0.785 : $y + 0.1}]
     twin metal2 -12.3 $low -0.35 $high
     twin_stack 2 3 -12.2 [expr {$low + 0.08}] -0.45 [expr {$high - 0.08}]
     twin_stack 3 4 [expr {-$fold_cap_inner - 3.0}] [expr {$low + 0.08}] -0.45 [expr {$high - 0.08}]
     set e_band($flip) [list $low $high]
+}
+
+# widen the bars outward past the quad's base stacks
+foreach layer {metal3 metal4} {
+    twin $layer -12.8 32.75 [expr {-$fold_cap_inner - 3.0}] 34.0
+    twin $layer -12.8 41.2 [expr {-$fold_cap_inner - 3.0}] 43.5
 }
 
 # Base feet, risers and buses
@@ -327,40 +337,41 @@ set strip_left -15.45
 set strip_right 15.45
 set spine_inner 16.2
 set spine_outer 18.6
-set fold_spine {17.0 21.5}
 foreach y $gm_rows side $gm_sides {
-    set sign [expr {$side eq "p" ? -1 : 1}]
-    set reach [expr {$sign * $spine_inner}]
     set left [expr {$side eq "p" ? -$spine_inner - 0.01 : $strip_left}]
     set right [expr {$side eq "p" ? $strip_right : $spine_inner + 0.01}]
 
-    # collectors: a strip stacked from Metal1 to TopMetal1 over the bars
-    rect metal1 $strip_left [expr {$y + 1.01}] $strip_right [expr {$y + 3.05}]
-    stack 1 5 [expr {$strip_left + 0.1}] [expr {$y + 1.35}] [expr {$strip_right - 0.1}] [expr {$y + 2.95}]
-    via 5 [expr {$strip_left + 0.6}] [expr {$y + 1.45}] [expr {$strip_right - 0.6}] [expr {$y + 2.85}]
+    # collectors: a thin Metal1 strip over the bars and one stack per cell up to TopMetal1
+    rect metal1 $strip_left [expr {$y + 1.01}] $strip_right [expr {$y + 1.55}]
+    for {set column 0} {$column < 5} {incr column} {
+        set x [expr {($column - 2) * $pitch_x}]
+        rect metal1 [expr {$x - 1.2}] [expr {$y + 1.01}] [expr {$x + 1.2}] [expr {$y + 3.05}]
+        stack 1 5 [expr {$x - 1.1}] [expr {$y + 1.35}] [expr {$x + 1.1}] [expr {$y + 2.95}]
+        via 5 [expr {$x - 1.1}] [expr {$y + 1.45}] [expr {$x + 1.1}] [expr {$y + 2.85}]
+    }
 
-    # emitters: the pads joined on Metal2 and Metal3 and run to the emitter spine
+    # emitters: the pads joined on Metal2 and run to the emitter spine
     rect metal2 $left [expr {$y - 0.785}] $right [expr {$y + 0.77}]
-    stack 2 3 [expr {$strip_left + 0.1}] [expr {$y - 0.7}] [expr {$strip_right - 0.1}] [expr {$y + 0.69}]
-    rect metal3 $left [expr {$y - 0.76}] $right [expr {$y + 0.75}]
 
-    # bases: a strip under the bars stacked to Metal4 and run to the rf spine
-    rect metal1 $strip_left [expr {$y - 3.3}] $strip_right [expr {$y - 1.02}]
-    stack 1 5 [expr {$strip_left + 0.1}] [expr {$y - 3.2}] [expr {$strip_right - 0.1}] [expr {$y - 1.35}]
-    rect metal4 $left [expr {$y - 3.26}] $right [expr {$y - 1.29}]
-    rect metal5 $left [expr {$y - 3.26}] $right [expr {$y - 1.29}]
+    # bases: Metal1 strips under the bars, with Metal2 on their lower half
+    # Metal2 kept half a micron clear of the emitter strips holds the rf-to-emitter coupling down.
+    rect metal1 $strip_left [expr {$y - 1.9}] $strip_right [expr {$y - 1.02}]
+    rect metal2 $strip_left [expr {$y - 1.9}] $strip_right [expr {$y - 1.4}]
+    via 1 [expr {$strip_left + 0.1}] [expr {$y - 1.84}] [expr {$strip_right - 0.1}] [expr {$y - 1.46}]
 }
 
-# TopMetal1 fingers: p rows 0 and 3, one n plate over rows 1 and 2
+# TopMetal1 fingers: p rows 0 and 3 joined on the left, n rows 1 and 2 on the right
 lassign $gm_rows row0 row1 row2 row3
-rect metal6 -26.5 [expr {$row0 - 1.2}] 15.3 [expr {$row0 + 3.45}]
-rect metal6 -21.5 [expr {$row3 - 1.2}] 15.3 [expr {$row3 + 3.45}]
-rect metal6 -21.5 [expr {$row3 - 1.2}] -17.0 [expr {$row0 + 3.45}]
-rect metal6 -15.3 [expr {$row2 - 1.2}] 21.5 [expr {$row1 + 3.45}]
-rect metal6 17.0 [expr {$row2 - 1.2}] 21.5 [expr {$row0 + 3.45}]
-rect metal6 17.0 [expr {$row1 + 1.0}] 26.5 [expr {$row0 + 3.45}]
+foreach y $gm_rows side $gm_sides {
+    set x1 [expr {$side eq "p" ? ($y == $row0 ? -26.5 : -19.5) : -15.0}]
+    set x2 [expr {$side eq "p" ? 15.0 : 19.5}]
+    rect metal6 $x1 [expr {$y + 1.05}] $x2 [expr {$y + 3.25}]
+}
+rect metal6 -19.5 [expr {$row3 + 1.05}] -17.5 [expr {$row0 + 3.25}]
+rect metal6 17.5 [expr {$row2 + 1.05}] 19.5 [expr {$row0 + 3.25}]
+rect metal6 17.5 [expr {$row0 + 1.05}] 26.5 [expr {$row0 + 3.25}]
 
-# emitter spines on Metal2 and Metal3, rf spines on Metal4
+# emitter spines on Metal2 and Metal3
 foreach side {p n} sign {-1 1} rows [list [list $row0 $row3] [list $row1 $row2]] {
     set x1 [expr {$sign * $spine_inner}]
     set x2 [expr {$sign * $spine_outer}]
@@ -368,9 +379,32 @@ foreach side {p n} sign {-1 1} rows [list [list $row0 $row3] [list $row1 $row2]]
     rect metal2 $x1 [expr {$lower - 0.785}] $x2 [expr {$upper + 0.77}]
     rect metal3 $x1 [expr {$lower - 0.76}] $x2 [expr {$upper + 0.75}]
     stack 2 3 [expr {$x1 + $sign * 0.1}] [expr {$lower - 0.7}] [expr {$x2 - $sign * 0.1}] [expr {$upper + 0.69}]
-    rect metal4 $x1 1.0 $x2 [expr {$upper - 1.29}]
-    rect metal5 $x1 1.0 $x2 [expr {$upper - 1.29}]
-    via 4 [expr {$x1 + $sign * 0.1}] 1.1 [expr {$x2 - $sign * 0.1}] [expr {$upper - 1.39}]
+}
+
+# rf straps on Metal3 and Metal4 over the array's column gaps, rf_p left and rf_n right
+# Each side's two straps pick up its rows' base strips and come down to a Metal2 plate that
+# runs to its port below the array.
+set strap_half 1.25
+foreach side {p n} sign {-1 1} rows [list [list $row0 $row3] [list $row1 $row2]] {
+    lassign $rows upper lower
+    foreach xs [list [expr {$sign * 3.15}] [expr {$sign * 9.45}]] {
+        set x1 [expr {$xs - $strap_half}]
+        set x2 [expr {$xs + $strap_half}]
+        rect metal3 $x1 3.5 $x2 [expr {$upper - 1.03}]
+        rect metal4 $x1 4.0 $x2 [expr {$upper - 1.03}]
+        foreach y $rows {
+            stack 2 4 [expr {$x1 + 0.1}] [expr {$y - 1.84}] [expr {$x2 - 0.1}] [expr {$y - 1.09}]
+        }
+        via 2 [expr {$x1 + 0.1}] 3.6 [expr {$x2 - 0.1}] [expr {$side eq "p" ? 4.7 : 4.15}]
+    }
+}
+rect metal2 -15.0 0.0 -1.0 [expr {$row3 - 1.4}]
+rect metal2 1.0 0.0 15.0 4.25
+
+# Via2 over both plates, on Metal3 under the straps' feet
+# rf_n's plate must stay under row 3's base strip, so the straps alone leave it too few cuts.
+foreach sign {-1 1} {
+    via 2 [expr {$sign * 1.1}] 1.6 [expr {$sign * 14.9}] 4.15
 }
 
 puts "gm pair drawn"
@@ -448,7 +482,9 @@ place cap_cmim xcfold_n $fold_cap_inner $fold_low w $fold_size l $fold_size
 
 # place each quad sink under its fold capacitor as two halves of 22 fingers
 # Under the bottom plate the sink's drains reach the quad emitters on Metal3 and Metal4 with
-# no route of their own, and Via4 joins them to the plate over the whole drain field.
+# no route of their own, and Via4 joins them to the plate over the whole drain field. The
+# contacts cover 30% of each strip, which takes the Metal1 beside the gates off the quad
+# nodes. Most of that length goes to the drains' vias, the sources keeping one row.
 set sink_width 20.38
 set sink_halves {23.6 37.4}
 set sink_inner 28.62
@@ -458,9 +494,16 @@ foreach side {p n} sign {-1 1} {
         incr index
         set name xmsink_${side}_$index
         set x0 [expr {$sign < 0 ? -$sink_inner - $sink_width : $sink_inner}]
-        place sg13_hv_nmos $name $x0 $y0 w 10 l 0.5 nf 22 guard 1 conn_gates 1 viagate 0 viadrn 0 viasrc 0 gtc 0 full_metal 0
+        place sg13_hv_nmos $name $x0 $y0 w 10 l 0.5 nf 22 diffcov 30 guard 1 conn_gates 1 viagate 0 viadrn 0 viasrc 0 gtc 0 full_metal 0
         set yc [expr {$y0 + 5.59}]
-        lassign [mos_wire $name [list [expr {$yc - 1.5}] [expr {$yc + 5.0}]] [list [expr {$yc - 5.0}] [expr {$yc - 3.0}]]] drain source gate fixed
+        if {$e_flip} {
+            set drain_band [list [expr {$yc - 1.5}] [expr {$yc + 0.6}]]
+            set source_band [list [expr {$yc + 0.95}] [expr {$yc + 1.5}]]
+        } else {
+            set drain_band [list [expr {$yc - 0.6}] [expr {$yc + 1.5}]]
+            set source_band [list [expr {$yc - 1.5}] [expr {$yc - 0.95}]]
+        }
+        lassign [mos_wire $name $drain_band $source_band] drain source gate fixed
         set sink_box($side,$index) [list $drain $source $gate $fixed]
 
         # drain field up to the plate, joined to the quad's emitter bar
@@ -468,12 +511,14 @@ foreach side {p n} sign {-1 1} {
         rect metal4 $dx1 $dy1 $dx2 $dy2
         stack 3 5 [expr {$dx1 + 0.1}] [expr {$dy1 + 0.1}] [expr {$dx2 - 0.1}] [expr {$dy2 - 0.1}]
         lassign $e_band($e_flip) e1 e2
-        set near [expr {$sign * ($sink_inner - 0.5)}]
-        set far [expr {$sign * ($sink_inner + $sink_width - 0.5)}]
-        rect metal3 $near $e1 [expr {$sign * 0.45}] $e2
-        rect metal4 $near $e1 [expr {$sign * 0.45}] $e2
-        rect metal3 $far $e1 $near $e2
-        rect metal4 $far $e1 $near $e2
+        set far [expr {$sign * ($sink_inner + 3.0)}]
+        rect metal3 $far $e1 [expr {$sign * 0.45}] $e2
+        rect metal4 $far $e1 [expr {$sign * 0.45}] $e2
+        if {!$e_flip} {
+            set near [expr {$sign < 0 ? $dx2 : $dx1}]
+            rect metal3 $near $dy1 $far $e2
+            rect metal4 $near $dy1 $far $e2
+        }
     }
 }
 
@@ -484,7 +529,7 @@ foreach side {p n} sign {-1 1} {
 # place the degeneration beside the emitter spines, emitter end up
 set deg_w 2.0
 set deg_l 28.57
-set deg_low 0.6
+set deg_low 1.6
 set deg_x 21.3
 place rsil xrdeg_p [expr {-$deg_x - $deg_w}] $deg_low w $deg_w l $deg_l bar 0 guard 0 vias 0
 place rsil xrdeg_n $deg_x $deg_low w $deg_w l $deg_l bar 0 guard 0 vias 0
@@ -502,23 +547,14 @@ foreach sign {-1 1} {
     rect metal3 [expr {$sign * $spine_outer}] 20.0 [expr {$sign * $spine_inner}] 32.4
 }
 
-# bottom ends of the degeneration to the tail bus on Metal3
+# bottom ends of the degeneration up to the tail bus on Metal4
 set tail_bus {1.5 3.0}
 foreach sign {-1 1} {
     set x1 [expr {$sign * $deg_x}]
     set x2 [expr {$sign * ($deg_x + $deg_w)}]
-    rect metal1 $x1 0.5 $x2 1.25
-    via 1 [expr {$x1 + $sign * 0.1}] 0.62 [expr {$x2 - $sign * 0.1}] 1.15
-    rect metal2 $x1 0.55 $x2 [lindex $tail_bus 1]
-}
-
-# rf plates under the array on Metal4 and Metal5, rf_p joined to the bottom row
-rect metal4 -18.6 0.0 -1.0 5.51
-rect metal4 1.0 0.0 18.6 3.29
-rect metal5 -18.6 0.0 -1.0 3.26
-rect metal5 1.0 0.0 18.6 3.26
-foreach sign {-1 1} {
-    via 4 [expr {$sign * 1.1}] 0.1 [expr {$sign * 18.5}] 3.2
+    rect metal1 $x1 1.5 $x2 2.5
+    stack 1 4 [expr {$x1 + $sign * 0.1}] 1.6 [expr {$x2 - $sign * 0.1}] 2.4
+    rect metal4 $x1 1.54 $x2 [lindex $tail_bus 1]
 }
 
 # ptaps beside the gm array, with Metal1 run up to tie the quad's dummies
@@ -544,57 +580,62 @@ foreach column {0 5} sign {-1 1} {
 # IF and LO exits
 # ---------------------------------------------------------------------------------------------
 
-# IF risers beside the quad: Metal2 to Metal4, Metal2 alone across the upper emitter band
-# if_p rises inside if_n, so neither crosses the other. if_p steps up to TopMetal2 on a wide
-# field over if_n's riser, which runs on Metal2 alone there; if_n steps up above it. Both
-# risers go on up to their loads.
-set if_p_riser {20.0 21.8}
-set if_n_riser {22.4 24.2}
-set if_p_run {51.5 55.5}
-set if_n_run {58.5 62.5}
-set if_field_right 30.0
-set if_p_top 74.5
-set if_n_top 67.2
-lassign $e_band(1) cross_low cross_high
-lassign $if_p_run p_run1 p_run2
-foreach riser [list $if_p_riser $if_n_riser] bus [list $if_p_bus $if_n_bus] top [list $if_p_top $if_n_top] run [list $if_p_run $if_n_run] net {p n} {
-    lassign $riser x1 x2
-    set bottom [lindex $bus 0]
-    rect metal2 $x1 $bottom $x2 $top
-    set spans [list $bottom [expr {$cross_low - 0.3}]]
-    if {$net eq "p"} {
-        lappend spans [expr {$cross_high + 0.3}] $top
-    } else {
-        lappend spans [expr {$cross_high + 0.3}] [expr {$p_run1 - 0.6}] [expr {$p_run2 + 0.6}] $top
-    }
-    foreach {y1 y2} $spans {
-        rect metal3 $x1 $y1 $x2 $y2
-        rect metal4 $x1 $y1 $x2 $y2
-        stack 2 4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
+# IF exits at the band's right end
+# if_n's stack covers its bus beside the dummy, and its TopMetal1 reaches down over an emitter
+# bar to give TopVia2 room for two rows of cuts. if_p's covers the band beside the fold
+# capacitor, where TopMetal1 must keep its distance from the capacitor's top plate. The runs
+# lie 9 um apart, beyond the extraction's reach for coupling.
+set if_n_stack {13.5 19.0 35.3 37.4}
+set if_p_stack {20.5 24.1 35.3 39.9}
+set if_n_top {13.45 19.55 31.95 37.45}
+set if_p_top {21.8 24.1 35.3 46.9}
+set if_n_riser {17.55 19.55}
+set if_p_riser {21.8 24.1}
+set if_n_run {62.5 64.5}
+set if_p_run {51.5 53.5}
 
-    # if_n's Metal2 stretch under if_p's field, widened with Metal1 beside it
-    if {$net eq "n"} {
-        rect metal2 $x1 [expr {$p_run1 - 0.6}] 26.0 [expr {$p_run2 + 0.6}]
-        via 1 [expr {$x1 + 0.1}] [expr {$p_run1 - 0.5}] 25.9 [expr {$p_run2 + 0.5}]
-    }
+# stack if_n up to TopMetal2 and run it to the right edge
+lassign $if_n_stack x1 x2 y1 y2
+rect metal2 $x1 $y1 $x2 $y2
+stack 2 5 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+rect metal5 $x1 34.3 $x2 $y2
+via 5 [expr {$x1 + 0.2}] 34.5 [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+lassign $if_n_top x1 x2 y1 y2
+rect metal6 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] $y2
+via 6 $x1 $y1 $x2 $y2
+lassign $if_n_riser r1 r2
+lassign $if_n_run y1 y2
+rect metal7 $r1 [lindex $if_n_top 2] $r2 $y2
+rect metal7 $r1 $y1 $cell_right $y2
 
-    # TopMetal2 field and run to the right edge
-    lassign $run r1 r2
-    rect metal3 $x1 [expr {$r1 + 0.05}] $if_field_right [expr {$r2 - 0.05}]
-    rect metal4 $x1 [expr {$r1 + 0.05}] $if_field_right [expr {$r2 - 0.05}]
-    if {$net eq "p"} {
-        stack 2 3 [expr {$x1 + 0.1}] [expr {$r1 + 0.15}] [expr {$x2 - 0.1}] [expr {$r2 - 0.15}]
-    }
-    via 3 [expr {$x1 + 0.1}] [expr {$r1 + 0.15}] [expr {$if_field_right - 0.1}] [expr {$r2 - 0.15}]
-    stack 4 6 [expr {$x1 + 0.1}] [expr {$r1 + 0.15}] [expr {$if_field_right - 0.1}] [expr {$r2 - 0.15}]
-    via 6 [expr {$x1 + 0.1}] [expr {$r1 + 0.15}] [expr {$if_field_right - 0.1}] [expr {$r2 - 0.15}]
-    rect metal7 $x1 $r1 $cell_right $r2
-}
+# stack if_p up to TopMetal2 and run it to the right edge
+lassign $if_p_stack x1 x2 y1 y2
+rect metal2 $x1 $y1 $x2 $y2
+stack 2 5 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+lassign $if_p_top x1 x2 y1 y2
+via 5 [expr {$x1 + 0.35}] [expr {$y1 + 0.2}] [expr {$x2 - 0.35}] [expr {[lindex $if_p_stack 3] - 0.2}]
+rect metal6 $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.1}]
+via 6 $x1 $y1 $x2 $y2
+lassign $if_p_riser r1 r2
+lassign $if_p_run y1 y2
+rect metal7 $r1 [lindex $if_p_top 2] $r2 $y2
+rect metal7 $r1 $y1 $cell_right $y2
 
-# LO feeds from the capacitors' top plates straight up to the LO buffer
+# tap the loads: if_p's at the bus's left end, if_n's on a Metal1 strip down across if_p's bus
+rect metal1 -19.5 [lindex $if_p_bus 0] -17.5 44.7
+rect metal2 -19.5 [lindex $if_p_bus 0] -17.5 41.0
+via 1 -19.4 [expr {[lindex $if_p_bus 0] + 0.1}] -17.6 40.9
+rect metal1 17.5 [lindex $if_n_stack 2] 19.5 44.7
+via 1 17.6 [expr {[lindex $if_n_stack 2] + 0.1}] 19.4 [expr {[lindex $if_n_stack 3] - 0.1}]
+
+# LO feeds from the capacitors' top plates straight up to the LO buffer on TopMetal2
+# TopVia2 covers the whole plate, so the feed leaves it with the current spread over its
+# width. TopMetal2 keeps the feed further from the supply planes than TopMetal1 would.
+set lo_mim_low [expr {$lo_cap_low + 0.6}]
+set lo_mim_high [expr {$lo_mim_low + $lo_size}]
 foreach sign {-1 1} {
-    rect metal6 [expr {$sign * 7.0}] [expr {$lo_cap_low + $lo_plate - 0.8}] [expr {$sign * 13.0}] $cell_top
+    via 6 [expr {$sign * 3.6}] $lo_mim_low [expr {$sign * 14.5}] $lo_mim_high
+    rect metal7 [expr {$sign * 7.5}] $lo_mim_high [expr {$sign * 12.5}] $cell_top
 }
 
 # fold ports from the capacitors' top plates out to the cell's sides
@@ -754,13 +795,19 @@ foreach side {p n} sign {-1 1} {
     rsil_join [lindex $names 2] [lindex $names 3] $far
 }
 
-# IF loads, flat right of the IF risers, both ends toward the risers
-foreach name {xrl_n_2 xrl_n_1 xrl_p_1 xrl_p_2} y {65.6 67.8 70.0 72.2} {
-    place rsil $name 26.5 $y w 1.5 l 31.06 bar 0 guard 0 vias 0
-    lay_flat $name
+# IF loads upright in the gaps between the quad and the fold capacitors, above the dummies
+# Three segments put the IF end at the bottom, over the band's exit, and the vcc end at the top.
+set load_l 20.277
+set load_low 45.4
+foreach side {p n} sign {-1 1} {
+    foreach index {3 2 1} offset {0.0 2.2 4.4} {
+        set left [expr {17.78 + $offset}]
+        set x0 [expr {$sign > 0 ? $left : -$left - 1.5}]
+        place rsil xrl_${side}_$index $x0 $load_low w 1.5 l $load_l bar 0 guard 0 vias 0
+    }
+    rsil_join xrl_${side}_3 xrl_${side}_2 top
+    rsil_join xrl_${side}_2 xrl_${side}_1 bottom
 }
-rsil_join xrl_n_1 xrl_n_2 right
-rsil_join xrl_p_1 xrl_p_2 right
 
 # PMOS mirror in two rows along the top, with the turnaround cascode at the left
 # The lower row's gates are at its top and the upper row's at its bottom, so gate_p runs
@@ -797,7 +844,8 @@ foreach y {2.0 30.0 60.0} {stack 1 3 94.15 $y 94.85 [expr {$y + 1.0}]}
 stack 3 5 94.15 81.0 94.85 81.8
 rect metal5 93.5 81.0 94.9 82.4
 foreach sign {-1 1} {
-    rect metal5 [expr {$sign * 87.0}] 0.0 [expr {$sign * 94.9}] 82.3
+    rect metal5 [expr {$sign * 87.0}] 0.0 [expr {$sign * 94.9}] [expr {[lindex $fold_port 0] - 2.0}]
+    rect metal5 [expr {$sign * 87.0}] [expr {[lindex $fold_port 1] + 2.0}] [expr {$sign * 94.9}] 82.3
     foreach y {10.0 50.0} {stack 3 5 [expr {$sign * 94.15}] $y [expr {$sign * 94.85}] [expr {$y + 1.5}]}
 }
 rect metal1 -94.9 0.0 -94.1 104.4
@@ -844,11 +892,17 @@ rect metal3 -94.9 $sy1 $sx2 $sy2
 lassign [lindex $tail(xmtail_4) 1] sx1 sy1 sx2 sy2
 rect metal3 $sx1 $sy1 94.9 $sy2
 
-# tail drains on the tail bus under the gm array
-rect metal2 -84.9 [lindex $tail_bus 0] 84.9 [lindex $tail_bus 1]
+# tail drains on the tail bus, which crosses under the gm array on Metal5
+# Metal5 keeps the crossing further from the rf plates than Metal4 would.
+lassign $tail_bus b1 b2
+foreach sign {-1 1} {
+    rect metal4 [expr {$sign * 84.9}] $b1 [expr {$sign * 17.0}] $b2
+    via 4 [expr {$sign * 17.1}] [expr {$b1 + 0.1}] [expr {$sign * 20.4}] [expr {$b2 - 0.1}]
+}
+rect metal5 -20.5 $b1 20.5 $b2
 foreach name {xmtail_1 xmtail_2 xmtail_3 xmtail_4} {
     lassign [lindex $tail($name) 0] dx1 dy1 dx2 dy2
-    via 2 [expr {$dx1 + 0.1}] [expr {[lindex $tail_bus 0] + 0.1}] [expr {$dx2 - 0.1}] [expr {[lindex $tail_bus 1] - 0.1}]
+    via 3 [expr {$dx1 + 0.1}] [expr {[lindex $tail_bus 0] + 0.1}] [expr {$dx2 - 0.1}] [expr {[lindex $tail_bus 1] - 0.1}]
 }
 
 # xcgate bottom plate to gnd
@@ -952,12 +1006,12 @@ rect metal1 -80.4 74.74 -78.2 74.98
 rect metal1 -80.4 77.01 -78.2 77.25
 stack 1 4 -80.4 77.1 -79.3 78.6
 rect metal4 -80.46 77.04 -79.24 82.4
-foreach name {xrl_n_1 xrl_p_1} {
-    lassign [rsil_end $name left] lx ly
-    rsil_pad $name left 24.7
-    stack 1 4 24.7 [expr {$ly - 0.45}] 26.2 [expr {$ly + 0.45}]
+foreach name {xrl_p_1 xrl_n_1} {
+    lassign $placed($name) kind x0
+    rsil_pad $name top 68.3
+    stack 1 4 [expr {$x0 + 0.05}] 67.3 [expr {$x0 + 1.45}] 68.2
+    rect metal4 [expr {$x0 - 0.01}] 67.24 [expr {$x0 + 1.51}] 82.4
 }
-rect metal4 24.64 68.0 26.26 82.4
 lassign $load_f fx1 fy1 fx2 fy2
 stack 1 4 [expr {$fx2 + 0.35}] 55.2 [expr {$fx2 + 1.35}] 56.8
 rect metal1 [expr {$fx2 - 0.08}] 55.2 [expr {$fx2 + 1.35}] 56.8
@@ -1136,11 +1190,7 @@ rect metal3 [expr {$g1 - 0.01}] [lindex $sink_ref_d 1] [expr {$g3 + 0.01}] [expr
 rect metal3 -52.6 [lindex $sink_ref_d 1] [lindex $hold_d 2] [lindex $sink_ref_d 3]
 rect metal2 -52.6 49.4 -51.8 65.2
 via 2 -52.5 [expr {[lindex $sink_ref_d 1] + 0.1}] -51.9 [expr {[lindex $sink_ref_d 3] - 0.1}]
-rect metal2 -52.6 64.6 19.46 65.2
-rect metal1 18.8 64.6 25.26 65.2
-via 1 18.9 64.66 19.4 65.14
-via 1 24.7 64.66 25.2 65.14
-rect metal2 24.64 64.6 78.4 65.2
+rect metal2 -52.6 64.6 78.4 65.2
 foreach side {p n} sign {-1 1} {
     set edge [expr {$sign * 53.4}]
     set post [expr {$sign * 52.6}]
@@ -1196,14 +1246,10 @@ foreach name {xrbase_p_1 xrbase_n_1} sign {-1 1} {
     rect metal5 [expr {$sign < 0 ? $x1 : 16.5}] 63.0 [expr {$sign < 0 ? -16.5 : $x2}] 64.0
 }
 
-# IF loads on the risers
-lassign [rsil_end xrl_n_2 left] lx ly
-rsil_pad xrl_n_2 left 22.4
-stack 1 4 22.5 [expr {$ly - 0.65}] 26.2 [expr {$ly + 0.65}]
-lassign [rsil_end xrl_p_2 left] lx ly
-rsil_pad xrl_p_2 left 18.6
-rect metal1 18.6 [expr {$ly - 0.75}] 21.8 74.5
-stack 1 4 18.7 [expr {$ly - 0.65}] 21.7 74.4
+# IF loads' bottom ends down onto the exits
+foreach side {p n} {
+    rsil_pad xrl_${side}_3 bottom 44.6
+}
 
 puts "bias routes drawn"
 
@@ -1222,10 +1268,11 @@ tag base_n metal5 0.0 48.1
 # ports at the cell's edges, in the subcircuit's order
 set index 1
 foreach {name layer x y} [list \
-        rf_p metal5 -10.0 0.0 rf_n metal5 10.0 0.0 vb_gm metal2 -90.5 0.0 \
+        rf_p metal2 -10.0 0.0 rf_n metal2 10.0 0.0 vb_gm metal2 -90.5 0.0 \
         fold_p metal6 $cell_left 32.0 fold_n metal6 $cell_right 32.0 \
-        lo_p metal6 -10.0 $cell_top lo_n metal6 10.0 $cell_top \
-        if_p metal7 $cell_right 52.5 if_n metal7 $cell_right 59.5 \
+        lo_p metal7 -10.0 $cell_top lo_n metal7 10.0 $cell_top \
+        if_p metal7 $cell_right [expr {([lindex $if_p_run 0] + [lindex $if_p_run 1]) / 2}] \
+        if_n metal7 $cell_right [expr {([lindex $if_n_run 0] + [lindex $if_n_run 1]) / 2}] \
         vcc metal1 90.0 $cell_top gnd metal3 -93.0 0.0 ib metal2 $cell_right 74.9] {
     pin $name $layer $x $y $index
     incr index

@@ -90,7 +90,7 @@ Set up and run the whole sign-off:
 
 ## Layout
 
-The mixer (627 by 113 um) and the LO buffer (140 by 117 um) are drawn with Magic Tcl from the kit's generators for hv MOS, rsil and cap_cmim, and the kit's npn13G2 cell. The quad is placed ABBA over BAAB with a dummy at each end of both rows, and the gm pair's twenty cells are interdigitated. The LO switching pair is eight unit cells a side in two common-centroid rows, because its offset sets the LO's second harmonic at the quad and the 2LO - RF image follows it. The IF, quad emitter and quad base routes cross at the quad's centre line, so each pair's routes mirror about it. Long rsil resistors are straight segments in series. `layout/centroid.py` reads the drawn mixer and checks that the quad's two sides, and the gm pair's, share one centroid within 0.063 um.
+The mixer (190 by 131 um) and the LO buffer (140 by 117 um) are drawn with Magic Tcl from the kit's generators for hv MOS, rsil and cap_cmim, and the kit's npn13G2 cell. The mixer is a floorplan about the quad's vertical centre line, p side left and n side right, and its script draws every route as rectangles of its own. The quad is placed ABBA over BAAB with a dummy at each end of both rows, and the gm pair's twenty cells are interdigitated in four rows of five. The LO switching pair is eight unit cells a side in two common-centroid rows, because its offset sets the LO's second harmonic at the quad and the 2LO - RF image follows it. Long rsil resistors are straight segments in series. `layout/centroid.py` reads the drawn mixer and checks that the quad's two sides, and the gm pair's, share one centroid within 0.063 um.
 
 ![mixer](doc/layout_mixer.png)
 
