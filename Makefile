@@ -61,9 +61,12 @@ layout: draw
 		signoff run signoff/furlrx_$$cell.toml || exit 1; \
 	done
 
-# run the drawn cells' configurations on one core each beside the chain's, and print their
-# logs after it, because the chain's faults start only when its rows are done
-SIGNOFF_JOBS ?= $(shell nproc)
+# run the drawn cells' configurations on one core each beside the chain's, and print their logs
+# after it
+# signoff gives each of the chain's two planted faults half of its jobs, and ten let the model
+# fault run its five corners at once instead of in two rounds, which saves about 3 minutes on
+# the 8-core CI machine, so the rows run two jobs over the cores.
+SIGNOFF_JOBS ?= 10
 SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: extract

@@ -233,7 +233,7 @@ The sink Vce of the IF followers in the chain at -40 dBm, over the last nanoseco
 Operating points of the small-signal benches
 --------------------------------------------
 
-Newton's method finds the chain's DC point only by chance with the extracted core. It stalled in gmin stepping for over 20 minutes at ff_cold and fell back to a wrong state at ss_cold. ngspice's cold-start transient (``optran``, 4 us from zero at 0.2 ns steps) finds it at every corner, and the chain decks start each transient from it. An ``.ac`` or ``.noise`` run after ``optran`` reads wrong, though. On the model's LNA deck at tt the two starts gave the same node voltages within 60 uV, yet the LNA's 24 GHz gain read 1.4 dB lower after ``optran``, and the cascaded noise bench's frozen quad read 3 dB lower. The small-signal runs therefore stay on Newton's point, and ``measure/nodeset.py`` seeds it (runs under ``work/stt`` at tt and ``work/sffc`` at ff_cold). It runs the bench's circuit through the cold-start transient, writes the node voltages with ``wrnodev``, and runs the bench with them as ``.nodeset`` cards, so Newton starts next to the answer. The model's LNA and IF buffer deck (``model/decks/static.sp``), ``lna_sp`` and ``cascade_noise`` run this way. At tt the seeded deck gives every printed figure of the unseeded one to the last digit, and at ff_cold it solves in 2 s.
+Newton's method finds the chain's DC point only by chance with the extracted core. It stalled in gmin stepping for over 20 minutes at ff_cold and fell back to a wrong state at ss_cold. ngspice's cold-start transient (``optran``, 4 us from zero, now at 1 ns steps, see Run time) finds it at every corner, and the chain decks start each transient from it. An ``.ac`` or ``.noise`` run after ``optran`` reads wrong, though. On the model's LNA deck at tt the two starts gave the same node voltages within 60 uV, yet the LNA's 24 GHz gain read 1.4 dB lower after ``optran``, and the cascaded noise bench's frozen quad read 3 dB lower. The small-signal runs therefore stay on Newton's point, and ``measure/nodeset.py`` seeds it (runs under ``work/stt`` at tt and ``work/sffc`` at ff_cold). It runs the bench's circuit through the cold-start transient, writes the node voltages with ``wrnodev``, and runs the bench with them as ``.nodeset`` cards, so Newton starts next to the answer. The model's LNA and IF buffer deck (``model/decks/static.sp``), ``lna_sp`` and ``cascade_noise`` run this way. At tt the seeded deck gives every printed figure of the unseeded one to the last digit, and at ff_cold it solves in 2 s.
 
 Each small-signal bench (``lna_sp``, ``lna_noise``, ``cascade_noise``) writes its operating point, runs the same circuit through a 100 ns supply ramp from 0 V and 2.5 us beyond, and ``measure.opcheck`` prints the largest difference of any node voltage between the two (``op_drift_mv``). The project's rows hold it to 0.5 mV, which is 2 % of an HBT's current if it falls across one junction. The power-up transient runs after the bench's last operating point, because ngspice 45 writes into freed memory when an operating point is solved after a transient. In ``cascade_noise`` the ramp starts from the operating point at 0 V rather than with ``uic``, because with ``uic`` ngspice starts from the nodeset's voltages. The check leaves out the extraction's floating rsil bodies (see the drawn core below). ``lna_sp`` and ``lna_noise`` solve at reltol 1e-4, because at the default reltol the resting quad's collectors sat 1.6 mV from the settled transient at the ss_bcs_cold crossing. At reltol 1e-4 every analysis of ``lna_sp`` solved its own operating point through gmin stepping, and one of them ran for over 20 minutes at ff_cold, so ``lna_sp`` is seeded too. ``lna_noise`` solves Newton's point unseeded.
 
@@ -288,7 +288,7 @@ PTAT reference spread
 
 The PTAT core current, read over the chain's window at -40 dBm in the sign-off run's ``chain`` bench (``chain.core_ua``, commit c3e4b98, mixer and LO buffer extracted), is 24.97 uA at tt, 21.26 uA at ss_cold, 22.29 uA at ss_hot, 28.19 uA at ff_cold and 29.81 uA at ff_hot. Over the eight mismatch samples at tt it lies between 23.84 and 27.27 uA. Every block's bias is a copy of it, so the mismatch samples also spread the chain's power from 23.2 to 29.2 mW.
 
-The same samples put the 2LO - RF image between -37.4 and -53.8 dBc, where the corners without mismatch read -48.7 to -57.2 dBc on the extraction. The row image_rejection_mismatch is met (see the drawn core below for the LO buffer pair that set it).
+The same samples put the 2LO - RF image between -37.4 and -53.8 dBc, where the corners without mismatch read -48.7 to -57.2 dBc on the extraction. The row image_rejection_mismatch now judges 30 samples of a shorter bench at three corners (see image rejection under mismatch, below).
 
 Crossings
 ---------
@@ -467,6 +467,78 @@ The source was found by giving chosen devices their nominal values in that sampl
 
 Each design draws its own samples, because the device count changes the draws. After the second attempt the quad sets the worst extracted sample, which reads -58.5 dBc with the quad nominal and -38.2 dBc with the LO pair nominal. A static 2.6 mV offset on one quad device gives only -52.9 dBc (schematic), so the quad's area mismatch acts mostly through its switching dynamics. Four cells a quad device gave -43.1 dBc on the schematic at 12.9 dB of gain and was not adopted, because the drawn quad and its centroid check hold two cells a device. A 72 fF capacitor across the LO buffer inputs, which resonates the LO balun, raised the pair's input swing from 244 to 336 mV but gained only 1.6 dB of image at a fixed offset, and was not adopted either.
 
+Eight samples at tt show no yield, so the row image_rejection_mismatch judges the mean plus 3 sigma of 30 samples at tt, ff_cold (where the image without mismatch is worst) and ss_cold (where the LO swing is smallest). A whole chain run costs about 1.8 CPU minutes, and 90 of them would have doubled the sign-off's rows, so the samples run on ``chain_image``. It is the chain's own circuit and fixture, which draws the same mismatch as ``chain`` for the same seed, but it runs two 2 ns records instead of two 10 ns ones, and starts each from a cold start at 10 ns steps. The image is the ratio of two products at the same IF, and the IF buffer's slow recovery after the LO starts scales both alike, so the ratio settles within about 2 ns while the gain drifts for over 10 ns. The image of sample 8 at tt, read over windows that end at 1.5 to 10 ns in one 10 ns record, moves by 0.07 dB between 2 and 10 ns, while the gain moves by 0.2 dB. The table compares the two benches on the same samples at tt (``signoff sim signoff/furlrx.toml chain chain_image --corner tt --samples 4`` and sample 8 of the 10 ns record).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at tt
+     - ``chain``, 10 ns (dBc)
+     - ``chain_image``, 2 ns (dBc)
+     - Difference (dB)
+   * - none
+     - -55.52
+     - -55.64
+     - -0.12
+   * - 1
+     - -46.99
+     - -46.79
+     - 0.20
+   * - 2
+     - -39.13
+     - -39.43
+     - -0.30
+   * - 3
+     - -53.81
+     - -53.99
+     - -0.19
+   * - 4
+     - -47.43
+     - -46.97
+     - 0.46
+   * - 8
+     - -37.36
+     - -37.38
+     - -0.02
+
+The short bench reads within 0.5 dB of the chain on these samples, against a spread of 4 to 7.5 dB over the samples. It takes 0.45 CPU minutes a sample.
+
+The run of commit 8815d74 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (dBc)
+     - Sigma (dB)
+     - Mean plus 3 sigma (dBc)
+     - Worst sample (dBc)
+     - Best sample (dBc)
+     - Mean plus 3 sigma of the amplitude (dBc)
+   * - tt
+     - -46.9
+     - 7.5
+     - -24.4
+     - -36.9
+     - -63.7
+     - -35.0
+   * - ff_cold
+     - -45.4
+     - 4.3
+     - -32.5
+     - -37.5
+     - -52.7
+     - -36.5
+   * - ss_cold
+     - -46.3
+     - 6.1
+     - -28.0
+     - -37.1
+     - -57.9
+     - -35.2
+
+The row is missed at tt and ss_cold and stands in signoff/pending. No sample is worse than -36.9 dBc. Taken in dB, the spread is set by the best samples, whose image falls into deep nulls (three samples at tt read -62 to -64 dBc), so it widens the bound on the worst side. Mean plus 3 sigma of the image amplitude, the last column, reads -35.0 dBc at worst. That column is computed here from the printed samples, and no row judges it.
+
 RF tuning on the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -551,7 +623,7 @@ The model reads 0.05 to 0.36 dB above the chain, and about half of that is the L
 
 The model's compression and IIP3 were compared with short transistor runs at tt. At -25 dBm the model compresses by 0.705 dB against the transistors' 0.678 dB (``chain_p1db``), 0.03 dB apart. The transistor two-tone bench (``chain_two_tone``, tones at 24.0 and 24.25 GHz at -40 and -35 dBm a tone, the upper IM3 product at 8.5 GHz, run under ``work/tt2`` with the deck and script as committed in b9138ab) reads -14.40 and -14.50 dBm of IIP3 with an IM3 slope of 3.01 dB/dB, so the model's -15.02 dBm lies 0.5 to 0.6 dB under the transistors. The model adds third-order terms that were measured block by block with single tones, and the IF buffer's term comes from the mixer's records. That splitting is a likely source of the difference, which was not traced further.
 
-Until the operating points were seeded (see the operating points of the small-signal benches), the model's LNA and IF buffer deck found no point at ff_cold, and a cold-start transient alone read the LNA's .ac gain 1.4 dB low at tt and gave a spurious -48.6 dBc ghost at ff_cold. The planted fault ``if_buffer_sink_feed_from_vcc`` feeds the IF buffer's sinks from vcc instead of the bias. In the sign-off run of commit 8a5a9c0 it read a model ghost of -56.5 to -47.1 dBc over the corners, outside the -53 dBc of the row model_ghost_sideband at four of the five (-47.1 dBc at ss_hot), so the fault is caught.
+Until the operating points were seeded (see the operating points of the small-signal benches), the model's LNA and IF buffer deck found no point at ff_cold, and a cold-start transient alone read the LNA's .ac gain 1.4 dB low at tt and gave a spurious -48.6 dBc ghost at ff_cold. The planted fault ``if_buffer_sink_feed_from_vcc`` feeds the IF buffer's sinks from vcc instead of the bias. In the sign-off run of commit 8a5a9c0 it read a model ghost of -56.5 to -47.1 dBc over the corners, outside the -53 dBc of the row model_ghost_sideband at four of the five (-47.1 dBc at ss_hot), so the fault is caught. The row now reads the ghost from ``model_blocks``, the same bench without the transistor chain, because a planted fault reruns its row's bench at every corner. ``model`` still runs the chain beside the blocks for model_agreement. In the run of commit 8815d74 the fault read the same -56.5 to -47.1 dBc.
 
 Noise and linearity budget
 --------------------------
@@ -617,6 +689,90 @@ The first chain deck (four transients of 2.5 ns at a 0.5 ps maximum step) took 2
 With the extracted core, KLU and the compression levels in a deck of their own (``chain_p1db``), the whole ``signoff run signoff/furlrx.toml -j 5`` of commit c3e4b98 took 31 minutes while other simulations shared the machine, with the ff_cold noise run of ``cascade_noise`` stopped after about 20 minutes. Each cold-start operating point at 0.2 ns steps costs about 24 s. ``cascade_noise`` is the slowest bench, because ``.noise`` rules out KLU, so its two 10 ns chain transients use the default solver on the extracted netlist.
 
 With the model bench, the seeded small-signal benches and the model's planted fault, the whole ``signoff run signoff/furlrx.toml -j 5`` of commit 8a5a9c0 took 56 minutes (199 CPU minutes), while the crossings (two jobs) and the datasheet's benches shared the machine for its first half. Its rows took 38 minutes and its two planted faults 18 minutes, most of that the model bench rerun at every corner under the IF buffer fault. One model bench takes about 5 minutes on one thread at tt. The whole ``.ci/run`` on a clean clone of commit cdf5ad3 with an empty HOME took 46 minutes on 8 cores (217 CPU minutes), with a second clone running ``make model``, ``make budget`` and ``make datasheet`` beside it for 31 minutes. That is over the 30 minutes that CI aims at. Since commit 07c0328, whose ``.ci/run`` took 25 minutes, the model bench has joined the sign-off at five corners, with a planted fault that reruns it at every corner, and the cascaded noise bench and lna_sp each run a cold-start transient before their own deck.
+
+Bringing CI under 30 minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean-clone ``.ci/run`` took 46 to 49 minutes on 8 cores, against the 30 minutes that CI aims at. ``make check`` runs pytest (about 15 s), ``make extract`` (about 13 s) and then the sign-off. In the chain's configuration signoff runs the bench of every row at each of the row's corners and samples, one core a run, in the order of the rows, and only then the planted faults. Each fault reruns its row's bench at every corner on half of the run's jobs.
+
+The CPU time of every simulation was taken from ``/proc`` while it ran, and summed per run folder. Other work shared the machine, so the figures are a little high. The table gives CPU minutes per run at tt and ff_cold before the changes (commit 53de251) and in the sign-off run of commit 8815d74.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a sign-off
+     - Before, tt
+     - Before, ff_cold
+     - After, tt
+     - After, ff_cold
+   * - ``chain``
+     - 13
+     - 2.5
+     - 2.5
+     - 2.05
+     - 1.84
+   * - ``chain_p1db``
+     - 5
+     - 5.00
+     -
+     - 3.71
+     - 3.80
+   * - ``chain_supply``
+     - 5
+     - 4.93
+     -
+     - 3.44
+     - 3.90
+   * - ``cascade_noise``
+     - 5
+     - 3.19
+     - 6.40
+     - 2.66
+     - 2.10
+   * - ``model``
+     - 5, and 5 for its fault before
+     - 5.03
+     - 4.70
+     - 5.01
+     - 4.58
+   * - ``model_blocks``
+     - 5, and 5 for its fault
+     -
+     -
+     - 3.15
+     - 3.68
+   * - ``lna_kick``
+     - 5
+     - 0.41
+     - 3.94
+     - 0.29
+     - 0.43
+   * - ``chain_image``
+     - 90
+     -
+     -
+     - 0.45
+     - 0.45
+   * - ``startup``
+     - 10, and 5 for its fault
+     - 0.39
+     - 0.39
+     - 0.51
+     - 0.46
+
+Six changes make up the difference.
+
+* The cold start. Each chain transient starts from ngspice's ``optran``, a 4 us transient from zero, which took 31 to 34 s of CPU time at 0.2 ns steps, a third of a chain run. The start settles whatever its step. The node voltages that ``wrnodev`` writes after it are the same to every digit at 0.2 and 1 ns steps (tt, ff_cold, and ss_hot 50 mV low), at 1 and 10 ns at all five corners at their own supply and 50 mV below it (but for the case below), and at 1, 2, 5 and 10 ns in one mismatch sample at tt, ss_cold and ff_cold. The 10 ns start also ran cleanly in ten mismatch samples at each of those three corners. A start takes 8 to 13 s at 1 ns (26 s once at ff_hot) and about 5.5 s at 10 ns. At ss_hot 50 mV low the 10 ns start ended with NaN in every node and no error message, so the plain decks (``chain``, ``chain_p1db``, ``chain_supply`` and the decks outside the sign-off) take 1 ns, which passed everywhere. ``measure/deckrun.py`` runs ``chain_image`` and the cascaded noise bench's transients at 10 ns and again at 1 ns when a record is not finite, and ``measure/nodeset.py`` starts at 1 ns and falls back to 0.2 ns. This saved 1.3 to 1.5 CPU minutes on each compression and supply run and about 0.5 on each chain run.
+* The fast cold corner. A chain deck is not slower at ff_cold than at tt. Its cold start at 0.2 ns steps took 38 to 42 s at both corners with either solver, and its first 2 ns of transient 8 to 10 s, and a whole ``chain`` run took 2.5 CPU minutes at each. The slow case was ``cascade_noise``, whose 10 ns transients ran on the default solver after ``.noise``. They took the same number of steps and Newton iterations at both corners (20,033 steps and 61,435 iterations at tt, 20,779 and 63,587 at ff_cold), but the LU factorisation took 101.6 s at ff_cold against 13.0 s at tt. Neither the time step, the tolerances nor the cold start was the cause.
+* ``cascade_noise``'s transients now run in a deck of their own with KLU (``benches/cascade_conversion.sp``). KLU stops with "out of memory" when it starts from the noise deck's ``.nodeset`` cards, or from ``.ic`` cards, so each transient starts from its own cold start. The bench takes 2.1 to 2.9 CPU minutes at every corner, against 3.2 at tt and 6.4 at ff_cold.
+* The model's planted fault. The row model_ghost_sideband reads ``model_blocks``, the block decks and the model without the transistor chain, so the fault reruns no chain. ``model`` keeps the chain for model_agreement. The split adds about 20 CPU minutes of block decks to the rows, and saves the chain (about 1.8 minutes) in each of the five fault runs, so it pays off in the faults' time, not in CPU time.
+* The drawn cells' configurations run on one core each beside the chain's. Alone they took 66 s (LO buffer) and 87 s (mixer) side by side, 2.3 CPU minutes together.
+* The jobs. signoff gives each of the two planted faults half of the run's jobs. With 8 jobs the model fault's five corners run in two rounds, and the second round holds a single run of 3 to 5 minutes while the other cores idle. ``make check`` gives the chain's run 10 jobs, so the five corners run at once.
+
+``lna_kick`` at ff_cold spent 3.5 minutes in gmin stepping for its operating point. It now runs on Newton's point seeded by a cold start, where its cascode node rests at the same 0.5229303 V, but the late ringing that it reads is only 0.7 uV, so lna_ring_down at ff_cold moves from 0.00201 to 0.00214 (the limit is 0.1). Every other figure that the sign-off run of commit 8a5a9c0 gave is the same in the run of commit 8815d74 to every printed digit (130 figures).
+
+The run of commit 8815d74 (``signoff run signoff/furlrx.toml -j 3``, other work sharing the machine) took 81 minutes: 62 minutes of rows (179 CPU minutes) and 19 minutes of faults (21 CPU minutes, one core each). The 90 image runs are 40 of those CPU minutes. A list schedule of the measured runs, in the order of the rows, on 3 jobs gives 59 minutes of rows, close to the 62 measured. On the 8-core CI machine the same schedule gives about 22 minutes of rows with 10 jobs, and the model fault's five runs at once take about 5 to 7 minutes, the longest being ss_hot and ff_hot. With pytest, the extraction and the drawn cells' configurations beside the rows, the estimate for the whole ``.ci/run`` is 28 to 30 minutes. A whole run on 8 cores was not made, because the work here was limited to three jobs. Without the image's 90 runs the estimate would be about 24 minutes. The same method gives about 36 minutes for ``.ci/run`` before the changes, which measured 46 to 49 minutes with a second checkout running beside it, so the estimate holds only for a machine that CI has to itself.
 
 Design failures
 ---------------

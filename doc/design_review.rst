@@ -137,3 +137,28 @@ The first circuit, with every block on transistors, was read again against the s
      - The phasor's straight-line interpolation turned the 40 GHz RF + LO line into -78 dBc of image, so ``chain.image_dbc`` read the measurement.
      - The phasor integrates a cubic spline through the simulator's points. The chain now reads -106 dBc at tt on the schematic, and the image it reads on the extraction comes from the drawn core's imbalance.
      - the test case of a 40 GHz tone 10 dB under an 8 GHz one, below -100 dBc; the project's rows image_rejection and image_rejection_mismatch
+
+Review of the drawn core
+------------------------
+
+The circuit with the mixer and LO buffer drawn was read again against the specification, with confirming runs on the extracted core. The entries below are those that the sign-off's benches and rows answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R23
+     - moderate
+     - Eight mismatch samples at tt show no yield. The worst image sample was -37.4 dBc, and zero failures in eight show only 69% yield at 95% confidence. The image without mismatch is worst at ff_cold, and the LO swing is smallest at ss_cold, and neither corner had mismatch samples.
+     - The image under mismatch is judged as mean plus 3 sigma over 30 samples at tt, ff_cold and ss_cold, on a bench of two 2 ns chain records (``chain_image``). The ratio of the two products settles long before the gain does, and the bench reads within 0.5 dB of the chain's 10 ns records on the samples compared in the design notes. The row is missed at tt (-24.4 dBc) and ss_cold (-28.0 dBc), although no sample is worse than -36.9 dBc, because a few samples with deep nulls widen the spread in dB. It stands in signoff/pending.
+     - the project's row image_rejection_mismatch (``chain_image.image_dbc``, statistic 3sigma)
+   * - R24
+     - moderate
+     - ``chain_p1db`` printed ``vce_max_v`` (1.422 V at ff_hot in the 0.3 ns source start) but no row held it, nor the largest Vce of ``chain_supply`` or of any other transient bench.
+     - Every transient bench of the sign-off prints the largest Vce over every HBT in every transient it runs, and a project row holds each to 1.5 V. ``lna_kick`` writes no record of its own, so it runs through a script that adds one.
+     - the project's rows vce_max_compression, vce_max_supply_step, vce_max_model_chain, vce_max_cascade_noise, vce_max_lna_kick and vce_max_image_mismatch, beside the locked vce_max and vce_max_startup

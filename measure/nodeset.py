@@ -18,8 +18,8 @@ wrnodev {ic}
 .endc
 .end
 """
-# The start ends on Newton's solution, so its step sets only its cost: 1 ns and 0.2 ns gave the
-# chain's node voltages to every digit written. The finer step is kept for a start that fails.
+# The 4 us start settles whatever its step, so the step sets only its cost: 1 ns and 0.2 ns gave
+# the chain's node voltages to every digit written. The finer step is kept for a start that fails.
 START_STEPS = ("1n", "0.2n")
 IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)

@@ -60,5 +60,9 @@ def test_missing_values_fail(tmp_path):
 def test_model_row_names_the_model():
     row = {"name": "agreement", "figure": "model.cg_error_db", "max": 1}
     assert results_table.row_source(row, "schematic", ["mixer"]) == "model bench (extracted mixer, others schematic)"
+    row = {"name": "ghost", "figure": "model_blocks.ghost_dbc", "max": -53}
+    assert results_table.row_source(row, "schematic", ["mixer"]) == "model bench (extracted mixer, others schematic)"
     row = {"name": "gain", "figure": "chain.cg_db", "min": 6}
+    assert results_table.row_source(row, "schematic", ["mixer"]) == "extracted mixer, others schematic"
+    row = {"name": "pairs", "figure": "models_other.cg_db", "min": 6}
     assert results_table.row_source(row, "schematic", ["mixer"]) == "extracted mixer, others schematic"

@@ -30,6 +30,10 @@ def drawn_cells(config):
     return cells + [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
 
 
+# benches whose figures are the complex-baseband model's, with or without the transistor chain
+MODEL_BENCHES = ("model", "model_blocks")
+
+
 def source_text(netlist, drawn):
     # signoff names a run whose cells are partly extracted after its schematic part
     if netlist == "schematic" and drawn:
@@ -43,7 +47,7 @@ def source_text(netlist, drawn):
 def row_source(row, netlist, drawn):
     """The source of a row's figure: the model bench's, or the transistor netlist that signoff ran."""
     cells = source_text(netlist, drawn)
-    if str(row.get("figure", "")).startswith("model."):
+    if str(row.get("figure", "")).split(".")[0] in MODEL_BENCHES:
         return f"model bench ({cells})"
     return cells
 
