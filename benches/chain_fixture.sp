@@ -19,8 +19,10 @@ xdut rf_in lo_in if_p if_n vcc 0 furlrx
 * 100 ohm differential IF load
 rload if_p if_n 100
 
-* KLU solves the extracted core's coupling capacitances about four times faster than ngspice's
-* default sparse solver, which spent most of each step factoring the filled-in matrix.
+* KLU factors the matrix that the extracted core's coupling capacitances fill in. Before the MOS
+* fingers were merged it ran about four times faster than ngspice's default sparse solver. Now
+* the two take about as long at tt, but the default solver's factorisation takes eight times as
+* long over a 10 ns record at ff_cold.
 .option method=gear reltol=1e-4 klu
 
 * Each deck solves its operating point by ngspice's optran, a 4 us transient from zero at 1 ns
