@@ -745,9 +745,9 @@ The CPU time of every simulation was taken from ``/proc`` while it ran, and summ
    * - ``lna_kick``
      - 5
      - 0.41
+     -
+     - 0.35
      - 3.94
-     - 0.29
-     - 0.43
    * - ``chain_image``
      - 90
      -
@@ -770,9 +770,9 @@ Six changes make up the difference.
 * The drawn cells' configurations run on one core each beside the chain's. Alone they took 66 s (LO buffer) and 87 s (mixer) side by side, 2.3 CPU minutes together.
 * The jobs. signoff gives each of the two planted faults half of the run's jobs. With 8 jobs the model fault's five corners run in two rounds, and the second round holds a single run of 3 to 5 minutes while the other cores idle. ``make check`` gives the chain's run 10 jobs, so the five corners run at once.
 
-``lna_kick`` at ff_cold spent 3.5 minutes in gmin stepping for its operating point. It now runs on Newton's point seeded by a cold start, where its cascode node rests at the same 0.5229303 V, but the late ringing that it reads is only 0.7 uV, so lna_ring_down at ff_cold moves from 0.00201 to 0.00214 (the limit is 0.1). Every other figure that the sign-off run of commit 8a5a9c0 gave is the same in the run of commit 8815d74 to every printed digit (130 figures).
+``lna_kick`` now runs through ``measure/deckrun.py``, which adds a write for its Vce, and spends 3.5 minutes at ff_cold in gmin stepping for its operating point. On Newton's point seeded by a cold start it took 0.4 minutes, with its cascode node at rest at the same 0.5229303 V, but lna_ring_down moved at four corners (from 7.2e-5 to 5.7e-5 at ss_cold and from 0.00201 to 0.00214 at ff_cold), because the late ringing that it reads is under 1 uV. The deck's own operating point was kept, so that the figure stays as it was. Every figure that the sign-off run of commit 8a5a9c0 gave is the same in the run of commit 8815d74 to every printed digit (130 figures).
 
-The run of commit 8815d74 (``signoff run signoff/furlrx.toml -j 3``, other work sharing the machine) took 81 minutes: 62 minutes of rows (179 CPU minutes) and 19 minutes of faults (21 CPU minutes, one core each). The 90 image runs are 40 of those CPU minutes. A list schedule of the measured runs, in the order of the rows, on 3 jobs gives 59 minutes of rows, close to the 62 measured. On the 8-core CI machine the same schedule gives about 22 minutes of rows with 10 jobs, and the model fault's five runs at once take about 5 minutes, as long as its slowest run (4.7 CPU minutes at ss_hot and at ff_hot in the fault run). With pytest, the extraction and the drawn cells' configurations beside the rows, the estimate for the whole ``.ci/run`` is about 28 minutes, and about 31 with 8 jobs. A whole run on 8 cores was not made, because the work here was limited to three jobs. Without the image's 90 runs the estimate would be about 24 minutes. The same method gives about 36 minutes for ``.ci/run`` before the changes, which measured 46 to 49 minutes with a second checkout running beside it, so the estimate holds only for a machine that CI has to itself.
+The run of commit 8815d74 (``signoff run signoff/furlrx.toml -j 3``, other work sharing the machine) took 81 minutes: 62 minutes of rows (179 CPU minutes) and 19 minutes of faults (21 CPU minutes, one core each). The 90 image runs are 40 of those CPU minutes. A list schedule of the measured runs, in the order of the rows, on 3 jobs gives 59 minutes of rows, close to the 62 measured. On the 8-core CI machine the same schedule gives about 22.5 minutes of rows with 10 jobs, and the model fault's five runs at once take about 5 minutes, as long as its slowest run (4.7 CPU minutes at ss_hot and at ff_hot in the fault run). With pytest, the extraction and the drawn cells' configurations beside the rows, the estimate for the whole ``.ci/run`` is about 29 minutes, and about 31 with 8 jobs. A whole run on 8 cores was not made, because the work here was limited to three jobs. Without the image's 90 runs it would be about 24 minutes. The same method gives about 36 minutes for ``.ci/run`` before the changes, which measured 46 to 49 minutes with a second checkout running beside it, so the estimate holds only for a machine that CI has to itself.
 
 Design failures
 ---------------

@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from measure.nodeset import NodesetError, bench_deck, circuit_part, progress, run_ngspice, write_nodeset
+from measure.nodeset import NodesetError, bench_deck, progress, run_ngspice
 from measure.rawfile import RawFileError, read_raw
 
 END_CONTROL = re.compile(r"^\s*\.endc\s*$", re.IGNORECASE | re.MULTILINE)
@@ -39,21 +39,16 @@ def finished(folder, records):
     return ""
 
 
-def run(deck, folder, header, netlist, name, records=(), steps=(None,), seeded=False):
-    """Run the deck, each optran step in turn, until it ends cleanly with whole records.
-
-    A seeded deck solves Newton's operating point from the node voltages of a cold start."""
+def run(deck, folder, header, netlist, name, records=(), steps=(None,)):
+    """Run the deck, each optran step in turn, until it ends cleanly with whole records."""
     path = os.path.join(folder, f"{name}.sp")
-    nodeset = os.devnull
-    if seeded:
-        nodeset = write_nodeset(bench_deck(circuit_part(deck), header, netlist, os.devnull), folder, name)
     for number, step in enumerate(steps):
         text = deck if step is None else with_optran_step(deck, step)
         for record in records:
             if os.path.exists(os.path.join(folder, record)):
                 os.remove(os.path.join(folder, record))
         with open(path, "w") as handle:
-            handle.write(bench_deck(text, header, netlist, nodeset))
+            handle.write(bench_deck(text, header, netlist, os.devnull))
         progress(f"deckrun: {name}.sp" + (f" with optran steps of {step}" if step else ""))
         try:
             log = run_ngspice(path, folder, os.path.join(folder, f"{name}.log"))
@@ -75,7 +70,6 @@ def main(argv=None):
     parser.add_argument("--write", metavar="RAW", help="write the deck's last plot to this raw file")
     parser.add_argument("--records", default="", help="raw files, with commas, that a clean run writes whole and finite")
     parser.add_argument("--optran-steps", default="", help="optran steps, with commas, tried in turn")
-    parser.add_argument("--seeded", action="store_true", help="seed Newton's operating point with a cold start")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -90,7 +84,7 @@ def main(argv=None):
         if args.write:
             deck = with_write(deck, args.write)
             records.append(args.write)
-        text = run(deck, folder, header, netlist, args.name, records, steps, args.seeded)
+        text = run(deck, folder, header, netlist, args.name, records, steps)
     except (OSError, ValueError, NodesetError) as error:
         print(f"deck run failed: {error}", file=sys.stderr)
         return 1

@@ -44,14 +44,6 @@ def test_run_prints_the_figure_and_writes_the_record(run_folder, capsys):
     assert (run_folder / "diode.sp").read_text().splitlines()[1].endswith("header.spice")
 
 
-def test_seeded_run_starts_from_the_cold_start_nodes(run_folder, capsys):
-    print("the diode case on Newton's point seeded by its cold start")
-    assert deckrun.main([os.path.join(CASES, "nodeset_diode.sp"), "--name", "diode", "--seeded"]) == 0
-    assert float(capsys.readouterr().out.split("mid_v = ")[1].split()[0]) == pytest.approx(1.437, abs=0.01)
-    assert ".nodeset v(mid)=1.43" in (run_folder / "diode.nodeset").read_text()
-    assert (run_folder / "diode.sp").read_text().splitlines()[3].endswith("diode.nodeset")
-
-
 def test_ngspice_error_fails(run_folder, tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text(open(os.path.join(CASES, "nodeset_diode.sp")).read().replace("dmodel\n", "nomodel\n", 1))
