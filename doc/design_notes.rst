@@ -761,18 +761,18 @@ The CPU time of every simulation was taken from ``/proc`` while it ran, and summ
      - 0.51
      - 0.46
 
-Six changes make up the difference.
+The changes below make up the difference, with what the fast cold corner turned out to be.
 
-* The cold start. Each chain transient starts from ngspice's ``optran``, a 4 us transient from zero, which took 31 to 34 s of CPU time at 0.2 ns steps, a third of a chain run. The start settles whatever its step. The node voltages that ``wrnodev`` writes after it are the same to every digit at 0.2 and 1 ns steps (tt, ff_cold, and ss_hot 50 mV low), at 1 and 10 ns at all five corners at their own supply and 50 mV below it (but for the case below), and at 1, 2, 5 and 10 ns in one mismatch sample at tt, ss_cold and ff_cold. The 10 ns start also ran cleanly in ten mismatch samples at each of those three corners. A start takes 8 to 13 s at 1 ns (26 s once at ff_hot) and about 5.5 s at 10 ns. At ss_hot 50 mV low the 10 ns start ended with NaN in every node and no error message, so the plain decks (``chain``, ``chain_p1db``, ``chain_supply`` and the decks outside the sign-off) take 1 ns, which passed everywhere. ``measure/deckrun.py`` runs ``chain_image`` and the cascaded noise bench's transients at 10 ns and again at 1 ns when a record is not finite, and ``measure/nodeset.py`` starts at 1 ns and falls back to 0.2 ns. This saved 1.3 to 1.5 CPU minutes on each compression and supply run and about 0.5 on each chain run.
+* The cold start. Each chain transient starts from ngspice's ``optran``, a 4 us transient from zero, which took 31 to 34 s of CPU time at 0.2 ns steps, over a third of a chain run. The start settles whatever its step. The node voltages that ``wrnodev`` writes after it are the same to every digit at 0.2 and 1 ns steps (tt, ff_cold, and ss_hot 50 mV low), at 1 and 10 ns at all five corners at their own supply and 50 mV below it (but for the case below), and at 1, 2, 5 and 10 ns in one mismatch sample at tt, ss_cold and ff_cold. The 10 ns start also ran cleanly in ten mismatch samples at each of those three corners. A start takes 8 to 13 s at 1 ns (26 s once at ff_hot) and about 5.5 s at 10 ns. At ss_hot 50 mV low the 10 ns start ended with NaN in every node and no error message, so the plain decks (``chain``, ``chain_p1db``, ``chain_supply`` and the decks outside the sign-off) take 1 ns, which passed everywhere. ``measure/deckrun.py`` runs ``chain_image`` and the cascaded noise bench's transients at 10 ns and again at 1 ns when a record is not finite, and ``measure/nodeset.py`` starts at 1 ns and falls back to 0.2 ns. This saved 1.3 to 1.5 CPU minutes on each compression and supply run and about 0.5 on each chain run.
 * The fast cold corner. A chain deck is not slower at ff_cold than at tt. Its cold start at 0.2 ns steps took 38 to 42 s at both corners with either solver, and its first 2 ns of transient 8 to 10 s, and a whole ``chain`` run took 2.5 CPU minutes at each. The slow case was ``cascade_noise``, whose 10 ns transients ran on the default solver after ``.noise``. They took the same number of steps and Newton iterations at both corners (20,033 steps and 61,435 iterations at tt, 20,779 and 63,587 at ff_cold), but the LU factorisation took 101.6 s at ff_cold against 13.0 s at tt. Neither the time step, the tolerances nor the cold start was the cause.
 * ``cascade_noise``'s transients now run in a deck of their own with KLU (``benches/cascade_conversion.sp``). KLU stops with "out of memory" when it starts from the noise deck's ``.nodeset`` cards, or from ``.ic`` cards, so each transient starts from its own cold start. The bench takes 2.1 to 2.9 CPU minutes at every corner, against 3.2 at tt and 6.4 at ff_cold.
 * The model's planted fault. The row model_ghost_sideband reads ``model_blocks``, the block decks and the model without the transistor chain, so the fault reruns no chain. ``model`` keeps the chain for model_agreement. The split adds about 20 CPU minutes of block decks to the rows, and saves the chain (about 1.8 minutes) in each of the five fault runs, so it pays off in the faults' time, not in CPU time.
-* The drawn cells' configurations run on one core each beside the chain's. Alone they took 66 s (LO buffer) and 87 s (mixer) side by side, 2.3 CPU minutes together.
+* The drawn cells' configurations run on one core each beside the chain's. Run side by side that way, they took 66 s (LO buffer) and 87 s (mixer), 2.3 CPU minutes together.
 * The jobs. signoff gives each of the two planted faults half of the run's jobs. With 8 jobs the model fault's five corners run in two rounds, and the second round holds a single run of 3 to 5 minutes while the other cores idle. ``make check`` gives the chain's run 10 jobs, so the five corners run at once.
 
 ``lna_kick`` now runs through ``measure/deckrun.py``, which adds a write for its Vce, and spends 3.5 minutes at ff_cold in gmin stepping for its operating point. On Newton's point seeded by a cold start it took 0.4 minutes, with its cascode node at rest at the same 0.5229303 V, but lna_ring_down moved at four corners (from 7.2e-5 to 5.7e-5 at ss_cold and from 0.00201 to 0.00214 at ff_cold), because the late ringing that it reads is under 1 uV. The deck's own operating point was kept, so that the figure stays as it was. Every figure that the sign-off run of commit 8a5a9c0 gave is the same in the run of commit 8815d74 to every printed digit (130 figures).
 
-The run of commit 8815d74 (``signoff run signoff/furlrx.toml -j 3``, other work sharing the machine) took 81 minutes: 62 minutes of rows (179 CPU minutes) and 19 minutes of faults (21 CPU minutes, one core each). The 90 image runs are 40 of those CPU minutes. A list schedule of the measured runs, in the order of the rows, on 3 jobs gives 59 minutes of rows, close to the 62 measured. On the 8-core CI machine the same schedule gives about 22.5 minutes of rows with 10 jobs, and the model fault's five runs at once take about 5 minutes, as long as its slowest run (4.7 CPU minutes at ss_hot and at ff_hot in the fault run). With pytest, the extraction and the drawn cells' configurations beside the rows, the estimate for the whole ``.ci/run`` is about 29 minutes, and about 31 with 8 jobs. A whole run on 8 cores was not made, because the work here was limited to three jobs. Without the image's 90 runs it would be about 24 minutes. The same method gives about 36 minutes for ``.ci/run`` before the changes, which measured 46 to 49 minutes with a second checkout running beside it, so the estimate holds only for a machine that CI has to itself.
+The run of commit 8815d74 (``signoff run signoff/furlrx.toml -j 3``, other work sharing the machine) took 81 minutes: 62 minutes of rows (179 CPU minutes) and 19 minutes of faults (21 CPU minutes, one core each). The 90 image runs are 40 of those CPU minutes. A list schedule of the measured runs, in the order of the rows, on 3 jobs gives 59 minutes of rows, close to the 62 measured. On the 8-core CI machine the same schedule gives about 22.5 minutes of rows with 10 jobs, and the model fault's five runs at once take about 5 minutes, as long as its slowest run (4.7 CPU minutes at ss_hot and at ff_hot in the fault run). With pytest, the extraction and the drawn cells' configurations beside the rows, the estimate for the whole ``.ci/run`` is about 29 minutes, and about 31 with 8 jobs. A whole run on 8 cores has not been made, and the run above used three jobs. Without the image's 90 runs it would be about 24 minutes. The same method gives about 36 minutes for ``.ci/run`` before the changes, which measured 46 to 49 minutes with a second checkout running beside it, so the estimate holds only for a machine that CI has to itself.
 
 Design failures
 ---------------
