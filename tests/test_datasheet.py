@@ -49,6 +49,28 @@ def test_samples_are_never_typical(order):
     assert datasheet.over_text(found) == "2 samples at tt"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_statistic_over_samples_at_several_corners(order):
+    print("mean and 3 sigma bounds of 30 samples at two corners")
+    records = [record("tt, 3sigma of 30 samples", -69.5), record("tt, 3sigma of 30 samples", -24.4),
+               record("ss_cold, 3sigma of 30 samples", -64.5), record("ss_cold, 3sigma of 30 samples", -28.0)][::order]
+    found = datasheet.summary(records)
+    assert (found["min"], found["typ"], found["max"]) == (-69.5, None, -24.4)
+    assert (found["corners"], found["samples"]) == (0, 60)
+    assert datasheet.over_text(found) == "60 samples at ss_cold and tt, 3sigma"
+
+
+def test_samples_at_several_corners_name_them():
+    found = datasheet.summary([record("tt sample 1", 1.3), record("ff_cold sample 1", 1.4),
+                               record("ff_cold sample 2", 1.35)])
+    assert datasheet.over_text(found) == "3 samples at ff_cold and tt"
+
+
+@pytest.mark.parametrize("where", ["tt sample", "tt, 3sigma of some samples", "tt samples 3"])
+def test_garbled_sample_places_are_corners(where):
+    assert not datasheet.is_sample(where)
+
+
 def test_row_at_a_value_takes_its_tt_as_typical():
     found = datasheet.summary([record("ss_cold vdd=1.58", 1.42), record("tt vdd=1.58", 1.33)])
     assert found["typ"] == 1.33

@@ -180,8 +180,22 @@ def last_commit(path):
 
 # electrical table
 
+# a mismatch sample ("tt sample 3") or a statistic over samples ("tt, 3sigma of 30 samples")
+SAMPLE = re.compile(r"^(\S+) sample \d+$")
+STATISTIC = re.compile(r"^(\S+), (\S+) of (\d+) samples$")
+
+
+def sampled(where):
+    """Corner, sample count and statistic of a sample or statistic record, or None."""
+    if match := SAMPLE.match(where):
+        return match.group(1), 1, ""
+    if match := STATISTIC.match(where):
+        return match.group(1), int(match.group(3)), match.group(2)
+    return None
+
+
 def is_sample(where):
-    return " sample " in f" {where} "
+    return sampled(where) is not None
 
 
 def summary(records):
@@ -191,12 +205,18 @@ def summary(records):
     values = [record["value"] for record in records]
     typical = [record["value"] for record in records
                if record["where"].split()[0] == "tt" and not is_sample(record["where"])]
+
+    # count each sample once, and a statistic's samples once a corner
+    draws = {sampled(record["where"]) + (record["where"] if not STATISTIC.match(record["where"]) else "",)
+             for record in records if is_sample(record["where"])}
     return {
         "min": min(values),
         "typ": typical[0] if len(typical) == 1 else None,
         "max": max(values),
         "corners": sum(1 for record in records if not is_sample(record["where"])),
-        "samples": sum(1 for record in records if is_sample(record["where"])),
+        "samples": sum(draw[1] for draw in draws),
+        "sample_corners": sorted({draw[0] for draw in draws}),
+        "statistics": sorted({draw[2] for draw in draws if draw[2]}),
         "at": sorted({" ".join(record["where"].split()[1:]) for record in records
                       if not is_sample(record["where"]) and len(record["where"].split()) > 1}),
         "netlists": sorted({record["netlist"] for record in records}),
@@ -212,7 +232,10 @@ def over_text(found):
     if found["corners"]:
         parts.append("tt" if found["corners"] == 1 else f"{found['corners']} corners")
     if found["samples"]:
-        parts.append(f"{found['samples']} samples at tt")
+        places = found.get("sample_corners") or ["tt"]
+        where = places[0] if len(places) == 1 else ", ".join(places[:-1]) + " and " + places[-1]
+        parts.append(f"{found['samples']} samples at {where}")
+    parts += found.get("statistics", [])
     return ", ".join(parts) + "".join(f", {at}" for at in found["at"])
 
 
