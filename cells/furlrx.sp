@@ -16,8 +16,10 @@ xwire_rf_n rf_n gnd cparasitic c=8f
 .subckt fold_coils fold_p fold_n vcc gnd
 xroute_p fold_p coil_p route_fold
 xroute_n fold_n coil_n route_fold
-xcoil_p coil_p vcc coil l=300p f=24e9
-xcoil_n coil_n vcc coil l=300p f=24e9
+* 160 pH, since the fold route adds 42 pH in series and the drawn fold node about 15 fF; the chain's
+* gain peaked there in a sweep from 120 to 300 pH at tt and ss_hot (design notes, RF tuning)
+xcoil_p coil_p vcc coil l=160p f=24e9
+xcoil_n coil_n vcc coil l=160p f=24e9
 xwire_p fold_p gnd cparasitic c=8f
 xwire_n fold_n gnd cparasitic c=8f
 .ends fold_coils

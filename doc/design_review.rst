@@ -156,7 +156,7 @@ The circuit with the mixer and LO buffer drawn was read again against the specif
      - moderate
      - Eight mismatch samples at tt show no yield. The worst image sample was -37.4 dBc, and zero failures in eight show only 69% yield at 95% confidence. The image without mismatch is worst at ff_cold, and the LO swing is smallest at ss_cold, and neither corner had mismatch samples.
      - The image under mismatch is judged as mean plus 3 sigma over 30 samples at tt, ff_cold and ss_cold, on a bench of two 2 ns chain records (``chain_image``). The ratio of the two products settles long before the gain does, and the bench reads within 0.5 dB of the chain's 10 ns records on the samples compared in the design notes. The row is missed at tt (-24.4 dBc) and ss_cold (-28.0 dBc), although no sample is worse than -36.9 dBc, because a few samples with deep nulls widen the spread in dB. It stands in signoff/pending.
-     - the project's row image_rejection_mismatch (``chain_image.image_dbc``, statistic 3sigma)
+     - the project's row image_rejection_3sigma (``chain_image.image_dbc``, statistic 3sigma), listed as open; the eight-sample row image_rejection_mismatch stays
    * - R24
      - moderate
      - ``chain_p1db`` printed ``vce_max_v`` (1.422 V at ff_hot in the 0.3 ns source start) but no row held it, nor the largest Vce of ``chain_supply`` or of any other transient bench.
