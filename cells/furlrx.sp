@@ -4,7 +4,7 @@
 * RF balun from the LNA to the gm pair, with its routes and wire loads
 .subckt rf_balun lna_out rf_p vb_gm rf_n gnd
 xroute_lna lna_out primary route_lna_out
-xbalun primary gnd sec_p vb_gm sec_n balun lp=190p ls=300p k=0.8 ks=0.7 f=24e9 ; steps the tank up about 1.85 times into the gm bases, near the best for their 12 fF of differential load
+xbalun primary gnd sec_p vb_gm sec_n balun lp=190p ls=260p k=0.8 ks=0.7 f=24e9 ; steps the tank up into the gm bases, 260 pH a half for the drawn bases' 35 to 38 fF and the 15 pH route, best of 230 to 330 pH at ss_hot
 xroute_p sec_p rf_p route_rf
 xroute_n sec_n rf_n route_rf
 xwire_lna lna_out gnd cparasitic c=10f

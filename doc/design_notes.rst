@@ -683,6 +683,249 @@ The short routes carry more capacitance than the first drawing's 0.5 um tracks, 
 
 The image without mismatch depends strongly on the balance between the two sides. On this layout at tt, with the first drawn mixer, 1 fF added from lo_p to ground moves the image from -55.1 to -53.5 dBc, 1 fF from base_p to ground to -54.6 dBc, 1 fF from lo_n to base_p to -65.9 dBc and 1 fF from lo_p to base_p to -62.5 dBc. The conversion gain moves by at most 0.01 dB. The layout therefore keeps every p and n coupling within 0.3 fF of its partner, and a redrawn mixer should be checked the same way. With ``signoff sim signoff/furlrx.toml chain --corner tt --samples 0`` the chain gives 13.323 dB of conversion gain, an image of -56.34 dBc and 25.752 mW, where the first drawing gave 13.33 dB, -55.5 dBc and 25.76 mW. The cell alone draws 5.19 mW in ``signoff run signoff/furlrx_lo_buffer.toml``.
 
+Routes between the blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The receiver core is planned as one column, with the RF path entering at the bottom and the LO at the top. The distances below set the route estimates in cells/routes.sp, which ``layout/offcore.py`` generates from its table (``make cells/routes.sp``). Each estimate is the route's series resistance from the kit's sheet resistance at 27 C, with the metal's temperature coefficient, and its inductance as Grover's straight bar.
+
+::
+
+                          LO balun
+                             | 30 um TM2, 5 um (lo_in)
+    peak coil p -- 30 um --[ LO buffer 216 x 55 ]-- 30 um -- peak coil n
+                             | abutted: lo_p, lo_n at -10 / +10 um of both
+                             | centre lines, TM1 (LO buffer) onto TM2 (mixer)
+    fold coil p -- 30 um --[ mixer 190 x 131 ]-- 30 um -- fold coil n
+                             |          '-- if_p, if_n, right edge -- 60 um TM1, 3 um
+                             |                 -- IF buffer -- 80 um TM2, 10 um -- output pads
+                             | rf_p, rf_n at -10 / +10 um, 30 um TM2, 5 um
+                          RF balun
+                             | 40 um TM2, 10 um (lna_out)
+                            LNA  (supply feed: 100 um TM2, 20 um, to the bypass beside Q2)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Length and metal
+     - R at 27 C (ohm)
+     - L (pH)
+   * - LNA output to the balun primary
+     - 40 um of 10 um TopMetal2
+     - 0.044
+     - 19.1
+   * - balun secondary to a gm base port
+     - 30 um of 5 um TopMetal2
+     - 0.066
+     - 15.4
+   * - fold port to its coil
+     - 30 um of 5 um TopMetal2
+     - 0.066
+     - 15.4
+   * - LO balun to an LO buffer input, LO buffer load to its peaking coil
+     - 30 um of 5 um TopMetal2
+     - 0.066
+     - 15.4
+   * - LO buffer output to the mixer's LO port
+     - 2 um of 4 um TopMetal1
+     - 0.009
+     - 0.3
+   * - mixer IF port to a follower base
+     - 60 um of 3 um TopMetal1
+     - 0.360
+     - 44.4
+   * - follower emitter to its pad
+     - 80 um of 10 um TopMetal2
+     - 0.088
+     - 48.7
+   * - supply rail to the LNA's local bypass
+     - 100 um of 20 um TopMetal2
+     - 0.055
+     - 54.3
+   * - Q2's base to Lb, and the base bypass back to the local bypass
+     - 20 um of 4 um TopMetal1 and 20 um of 6 um TopMetal2
+     - 0.090 and 0.037
+     - 9.9 and 8.4
+
+Q2's base loop, out to Lb and back through its bypass, is 18.3 pH of drawn route against its 30 pH budget, and the coil is 72 pH so that the loop stays at 90 pH in all. The LNA's tank, bias feed and base bypass now return to a local supply node with the 2.4 pF bypass beside Q2, fed from the supply through the 54 pH feed, so the LNA benches no longer see an ideal supply at Q2's base. On that LNA at tt (``lna_sp``, ``lna_kick``), K is 3.9 at its lowest, the real part into Q2's emitter 4.3 ohm at its lowest and the kick's ring-down ratio 0.0015.
+
+The mixer's LO ports are on TopMetal2 and the LO buffer's outputs on TopMetal1, so the abutment needs a TopVia2 field on each output, about 0.04 ohm with 30 cuts, which the estimate leaves out.
+
+Routes in the simulated netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/routes.py`` reads each drawn cell's GDS with KLayout, flattens it and traces each signal net from its top-cell label through every via. It cuts each metal of the net into 0.1 um pixels, joins neighbours by the metal's sheet resistance and the metals by each via cut's resistance, ties the pixels of each end's device terminals (the npn13G2 pin bars, a cap_cmim plate, an rsil end, a MOS's drain Metal1) or port label into one node, and solves for the resistance between the two ends. The length is the shortest path through the metal, and the inductance is Grover's straight bar over that length with the width of the metal that carries the current. The width counts only pixels that carry more than a tenth of the largest local current, so a wide strap that ends at a point reads narrower than drawn and its inductance reads high. All device terminals of a group are tied together, so a route to many devices reads the path to the nearest ones. The script's pytest cases check a bar of known squares, a via count, the temperature coefficient and a broken route.
+
+``layout/insert_routes.py`` then moves each route's device terminals in the merged extraction onto a node of their own, behind a resistor of the route's value with the metal's temperature coefficient (``tc1``, from 3400 ppm/K for Metal1 to 3800 ppm/K for TopMetal2, power-weighted over the route). The number of terminals it moves must match the devices found in the drawing. The bench ``chain_inductance`` puts each route's inductance behind its resistor in its own copy of the cells and runs the chain, because the sign-off refuses an inductor inside a drawn cell.
+
+Route read-back of the drawn cells (``python3 layout/routes.py build/layout/CELL.gds CELL``), resistance at 27 C and at 105 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Class
+     - R 27 C / 105 C (ohm)
+     - L (pH)
+     - Length (um)
+   * - mixer rf_p
+     - 24 GHz current
+     - 0.284 / 0.361
+     - 3.4
+     - 6.9
+   * - mixer emit_p
+     - 24 GHz current
+     - 0.471 / 0.599
+     - 4.8
+     - 11.1
+   * - mixer fold_port_p
+     - 24 GHz current
+     - 0.165 / 0.213
+     - 26.6
+     - 43.5
+   * - mixer fold_gm_p
+     - 24 GHz current
+     - 0.506 / 0.646
+     - 4.2
+     - 13.7
+   * - mixer quad_p
+     - 24 GHz current
+     - 0.505 / 0.643
+     - 9.2
+     - 19.0
+   * - mixer sink_p
+     - 24 GHz current
+     - 0.626 / 0.797
+     - 9.0
+     - 18.8
+   * - mixer lo_p
+     - 16 GHz LO
+     - 0.197 / 0.255
+     - 47.5
+     - 70.0
+   * - mixer base_p
+     - 16 GHz LO
+     - 0.674 / 0.858
+     - 2.2
+     - 8.1
+   * - mixer if_p
+     - 8 GHz IF
+     - 2.173 / 2.777
+     - 89.3
+     - 104.8
+   * - mixer load_p
+     - 8 GHz IF
+     - 1.733 / 2.204
+     - 8.5
+     - 14.0
+   * - mixer rf_n
+     - 24 GHz current
+     - 0.652 / 0.829
+     - 6.6
+     - 13.6
+   * - mixer emit_n
+     - 24 GHz current
+     - 0.689 / 0.877
+     - 9.3
+     - 17.8
+   * - mixer fold_port_n
+     - 24 GHz current
+     - 0.166 / 0.214
+     - 26.8
+     - 43.5
+   * - mixer fold_gm_n
+     - 24 GHz current
+     - 0.531 / 0.678
+     - 8.6
+     - 19.4
+   * - mixer quad_n
+     - 24 GHz current
+     - 0.505 / 0.643
+     - 8.9
+     - 18.9
+   * - mixer sink_n
+     - 24 GHz current
+     - 0.626 / 0.796
+     - 8.8
+     - 18.7
+   * - mixer lo_n
+     - 16 GHz LO
+     - 0.197 / 0.255
+     - 47.5
+     - 70.0
+   * - mixer base_n
+     - 16 GHz LO
+     - 0.633 / 0.806
+     - 2.8
+     - 7.7
+   * - mixer if_n
+     - 8 GHz IF
+     - 2.016 / 2.580
+     - 100.8
+     - 116.4
+   * - mixer load_n
+     - 8 GHz IF
+     - 1.847 / 2.347
+     - 12.6
+     - 20.7
+   * - LO buffer out_p
+     - 16 GHz LO
+     - 0.700 / 0.892
+     - 6.8
+     - 14.5
+   * - LO buffer load_p
+     - 16 GHz LO
+     - 1.313 / 1.672
+     - 10.5
+     - 17.8
+   * - LO buffer peak_p
+     - 16 GHz LO
+     - 0.930 / 1.184
+     - 11.0
+     - 18.3
+   * - LO buffer in_p
+     - 16 GHz LO
+     - 0.044 / 0.057
+     - 4.1
+     - 11.8
+   * - LO buffer base_p
+     - 16 GHz LO
+     - 1.111 / 1.414
+     - 6.2
+     - 14.1
+   * - LO buffer out_n
+     - 16 GHz LO
+     - 0.693 / 0.883
+     - 2.5
+     - 8.4
+   * - LO buffer load_n
+     - 16 GHz LO
+     - 1.261 / 1.605
+     - 6.6
+     - 14.6
+   * - LO buffer peak_n
+     - 16 GHz LO
+     - 0.930 / 1.184
+     - 11.0
+     - 18.3
+   * - LO buffer in_n
+     - 16 GHz LO
+     - 0.044 / 0.057
+     - 4.1
+     - 11.8
+   * - LO buffer base_n
+     - 16 GHz LO
+     - 1.189 / 1.513
+     - 8.5
+     - 17.2
+   * - LO buffer emit
+     - 16 GHz LO
+     - 0.472 / 0.601
+     - 5.3
+     - 14.2
+
+Every route is within its budget. The largest are rf_n and emit_n at 0.83 and 0.88 ohm hot (24 GHz, against 1 ohm), the mixer's LO feeds at 47.5 pH (against 50 pH), and if_p at 2.78 ohm hot (against 3 ohm).
+
 Image rejection under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -152,6 +152,16 @@ The circuit with the mixer and LO buffer drawn was read again against the specif
      - Failing case
      - Fix
      - Covered by
+   * - R21
+     - serious
+     - The first drawn mixer ran its 24 GHz current nets 100 to 165 um along 0.5 um Metal3 (18 to 29 ohm end to end, 0.1 to 0.16 nH), and the C-only extraction simulated none of it. Put back by estimate at the device ends, the routes took the conversion gain at ss_hot from 8.95 dB to 5.7 to 7.7 dB.
+     - The mixer and LO buffer are redrawn to a floorplan with every route drawn by the script, and each signal route is read back from the GDS and its series R put into the extraction that every bench simulates, with its L in a chain bench of its own. Shorter but wider routes carried more capacitance than the first drawing, so the fold coils went from 300 to 160 pH and the balun's secondary halves from 300 to 260 pH.
+     - the drawn cells' route rows (mixer_route_r_24ghz and the others, with the planted fault mixer_rf_plate_without_vias); conversion_gain at every corner on the netlist with the routes; the project's row conversion_gain_route_inductance
+   * - R22
+     - serious
+     - A 100 ns ramp to 1.58 V at ss_hot overdrives every block: the PTAT core peaks at 170 uA against 22 uA settled, Q2 at 26 mA with 40 K of self-heating, and the supply at 61 mA against 15.9 mA running.
+     - Open. The fix comes with the power-down mode, whose wake-up is a start-up at every frame and whose bounded kick and output mirrors bound the start-up too.
+     - signoff/pending (core_overdrive), until the start-up and wake benches print the peak supply current and self-heating with rows at 1.5 times the running current and 20 K
    * - R23
      - moderate
      - Eight mismatch samples at tt show no yield. The worst image sample was -37.4 dBc, and zero failures in eight show only 69% yield at 95% confidence. The image without mismatch is worst at ff_cold, and the LO swing is smallest at ss_cold, and neither corner had mismatch samples.
@@ -162,3 +172,13 @@ The circuit with the mixer and LO buffer drawn was read again against the specif
      - ``chain_p1db`` printed ``vce_max_v`` (1.422 V at ff_hot in the 0.3 ns source start) but no row held it, nor the largest Vce of ``chain_supply`` or of any other transient bench.
      - Every transient bench of the sign-off prints the largest Vce over every HBT in every transient it runs, and a project row holds each to 1.5 V. ``lna_kick`` writes no record of its own, so it runs through a script that adds one.
      - the project's rows vce_max_compression, vce_max_supply_step, vce_max_model_chain, vce_max_cascade_noise, vce_max_lna_kick and vce_max_image_mismatch, beside the locked vce_max and vce_max_startup
+   * - R25
+     - moderate
+     - The LO nets between the drawn LO buffer and mixer were drawn nowhere and carried no wire load. The sign-off's values marked every figure "schematic" while the README called them extracted. The LNA's xreturn was commented "as the reference" at 67 ohm against the reference's 77 ohm.
+     - The LO buffer abuts the mixer's top edge with its outputs on the mixer's LO inputs, and the few microns between them are an estimated route in the LO path's wrapper. The README says that the sign-off marks the project's own extraction "schematic" and why. xreturn's comment gives its real reason.
+     - the LO route in ``lo_path`` (cells/furlrx.sp); README
+   * - R30
+     - serious
+     - Q2's base loop, out to Lb and back through its bypass to vcc and gnd, was unbudgeted, and 30 to 40 pH of drawn loop takes K under 1. The LNA benches built their circuit with an ideal vcc, so a route estimate in the top netlist would not have reached them.
+     - The loop is drawn into the LNA as 18.3 pH of route, with Lb 72 pH so that the loop stays at 90 pH, a 2.4 pF bypass beside Q2 on a local supply node and a 54 pH feed from the supply. The routes between the blocks are in wrappers that every bench uses, lna_sp and lna_kick included.
+     - ``lna_sp.k_min`` (rollett_k), ``lna_sp.ze_min_ohm`` (cascode_node_resistance) and the project's row lna_ring_down at every corner

@@ -419,6 +419,39 @@ def read_back(path, cell, routes=None):
     return results
 
 
+def check_netlist(routes, netlist_path, cell):
+    """Refuse a read-back whose device ends do not match the cell's extracted netlist.
+
+    Each route's device end must hold as many terminals on its net in the netlist as in the
+    drawing. A MOS is counted by its fingers in one netlist and as one device in another, so a
+    MOS end needs only to be there."""
+    from insert_routes import PINS, model_of
+    with open(netlist_path) as handle:
+        lines = handle.read().splitlines()
+    inside = False
+    instances = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            instances.append(words)
+    if not instances:
+        raise RouteError(f"{netlist_path}: no subcircuit {cell} with devices")
+    for route in routes:
+        model, pins = PINS[tuple(route["device_end"])]
+        count = sum(1 for words in instances if model_of(words).startswith(model)
+                    and any(len(words) > pin and words[pin] == route["net"] for pin in pins))
+        fingers = tuple(route["device_end"]) == ("mos",) and count >= 1
+        if count != route["devices"] and not fingers:
+            raise RouteError(f"{route['name']}: {count} device ends on {route['net']} in {netlist_path}, "
+                             f"{route['devices']} in the drawing")
+
+
 def hot(route, temp_c):
     return route["r_ohm"] * (1 + route["tc1"] * (temp_c - 27.0))
 
@@ -456,12 +489,18 @@ def main(argv):
     parser.add_argument("--json", help="write every route's figures here, for layout/insert_routes.py")
     parser.add_argument("--hot", type=float, default=105.0, help="temperature of the judged R, in C")
     parser.add_argument("--figures", action="store_true", help="print the worst R and L of each class as name = number")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="the cell's extracted netlist, whose device ends must match the drawing's "
+                             "(default $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv[1:])
 
     print(f"reading the routes of {args.cell} from {args.gds}", flush=True)
     try:
         routes = read_back(args.gds, args.cell)
-    except RouteError as error:
+        if args.netlist:
+            check_netlist(routes, args.netlist, args.cell)
+            print(f"device ends match {args.netlist}")
+    except (OSError, RouteError) as error:
         print(f"route read-back failed: {error}", file=sys.stderr)
         return 1
     print(table(routes, args.hot))

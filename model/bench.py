@@ -32,7 +32,7 @@ NOMINAL_STOP = 11.5e-9
 SHORT_STOP = 5e-9
 LNA_STOP = 5e-9
 WINDOW = 1e-9
-IF_BUFFER_GROUP = re.compile(r"xifbuf\.")
+IF_BUFFER_GROUP = re.compile(r"xif\.")
 AGREEMENT_WARN_DB = 0.5
 P1DB_SCAN_DBM = np.arange(-40.0, 0.01, 0.05)
 

@@ -129,3 +129,16 @@ def test_block_route_estimate_of_a_known_bar():
     assert resistance == pytest.approx(0.044)
     assert tc == pytest.approx(3800e-6)
     assert inductance == pytest.approx(0.2 * 40 * (math.log(80 / 13) + 0.5 + 0.2235 * 13 / 40), rel=1e-6)
+
+
+def test_device_ends_must_match_the_extracted_netlist(tmp_path):
+    found = routes.read_back(str(draw(tmp_path / "bar.gds")), "probe", ROUTE)
+    netlist = tmp_path / "probe.spice"
+    netlist.write_text(".subckt probe a\nX1 a b gnd rsil l=10u w=1u\n.ends\n")
+    routes.check_netlist(found, str(netlist), "probe")
+    netlist.write_text(".subckt probe a\nX1 c b gnd rsil l=10u w=1u\n.ends\n")
+    with pytest.raises(routes.RouteError, match="0 device ends"):
+        routes.check_netlist(found, str(netlist), "probe")
+    netlist.write_text(".subckt other a\nX1 a b gnd rsil l=10u w=1u\n.ends\n")
+    with pytest.raises(routes.RouteError, match="no subcircuit"):
+        routes.check_netlist(found, str(netlist), "probe")
