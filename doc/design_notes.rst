@@ -1046,6 +1046,71 @@ RF tuning on the extraction
 
 The gm bases carried about 26 fF a side of wiring inside the first drawn mixer, against the 8 fF a side that the schematic's wire estimate held. An AC sweep from the source to the gm bases at tt (RF and LO sources off) peaks near 27 GHz on the schematic and at 24.0 GHz on the extraction, where it is 16.0 dB (from the source EMF), flat within 0.4 dB over 23.5 to 24.5 GHz. The extraction therefore centres the double-tuned LNA and RF balun on the band, and the balun needs no change. The higher gain left the chain with 0.96 dB of compression at -25 dBm at ss_cold (``chain_p1db``, extracted, 93 ohm tank load), 0.04 dB inside its limit. The LNA's tank load went from 93 to 78 ohm, which lowers the gain into the gm bases by 1.2 dB and gives 0.75 dB at ss_cold and 0.67 dB at tt, with 9.0 dB of conversion gain left at ss_hot. The floorplan drawing carries 38 and 35 fF on the gm bases, and the tuning has not been repeated for it.
 
+The redrawn mixer carries more wiring capacitance than the first one, not less: 35 to 38 fF on each gm base, 44 to 47 fF on each fold node and 29 to 30 fF on each IF net (C only, ``make extract``), against 26, 29 to 34 and 15 fF. Its routes are short and wide, but Magic's fringe term grows with every metal edge. With the routes between the blocks, Q2's drawn base loop and the new mixer, the chain at tt fell from 13.33 dB to 10.82 dB with the first tuning, and ss_hot to 5.61 dB, under the 6 dB limit. The route resistance alone cost 0.12 dB at tt (10.94 dB with the mixer's extraction before the routes went in), so the loss was the tuning. ``lna_sp`` put the LNA and balun's peak at 23.1 GHz.
+
+The fold coils and the balun's secondary halves were swept with the chain (``signoff sim signoff/furlrx.toml chain --at lfold=...,lsec=...`` on a copy of the top netlist with the two values as parameters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fold coil (pH)
+     - Balun secondary half (pH)
+     - tt (dB)
+     - ss_hot (dB)
+     - ff_cold (dB)
+   * - 300
+     - 300
+     - 10.82
+     - 5.61
+     -
+   * - 240
+     - 300
+     - 11.84
+     -
+     -
+   * - 200
+     - 300
+     - 12.56
+     -
+     -
+   * - 160
+     - 300
+     - 13.14
+     - 7.86
+     -
+   * - 140
+     - 300
+     - 13.08
+     - 7.71
+     - 14.61
+   * - 120
+     - 300
+     - 12.41
+     - 6.94
+     - 14.07
+   * - 160
+     - 330
+     - 12.19
+     - 6.21
+     -
+   * - 160
+     - 260
+     - 12.79
+     - 8.40
+     - 13.75
+   * - 160
+     - 245
+     - 12.54
+     - 8.66
+     - 13.32
+   * - 160
+     - 230
+     - 12.13
+     - 8.74
+     - 12.81
+
+The first five rows ran on an earlier state of the redrawn mixer; the rest on the committed one. The fold coil is now 160 pH, since the fold route adds 42 pH in series (27 pH drawn, 15 pH to the coil) and the fold node's capacitance grew, and the balun's secondary halves are 260 pH, which puts the LNA and balun's peak at 23.6 GHz at tt, 0.06 dB over its value at 24 GHz. 245 pH and 230 pH gain a little more at ss_hot but lose 0.3 to 0.7 dB at tt and 0.4 to 0.9 dB at ff_cold. With the route inductance inside the drawn cells as well (``chain_inductance``), the chain reads 12.75 dB at tt against 12.79 dB with the resistance alone.
+
 Complex-baseband model
 ----------------------
 

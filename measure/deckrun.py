@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from measure.nodeset import NodesetError, bench_deck, progress, run_ngspice
+from measure.nodeset import NodesetError, bench_deck, progress, run_ngspice, run_paths
 from measure.rawfile import RawFileError, read_raw
 
 END_CONTROL = re.compile(r"^\s*\.endc\s*$", re.IGNORECASE | re.MULTILINE)
@@ -71,11 +71,7 @@ def main(argv=None):
     parser.add_argument("--records", default="", help="raw files, with commas, that a clean run writes whole and finite")
     parser.add_argument("--optran-steps", default="", help="optran steps, with commas, tried in turn")
     args = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        parser.error("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder, header, netlist = run_paths(parser)
     records = [name for name in args.records.split(",") if name]
     steps = [step for step in args.optran_steps.split(",") if step] or [None]
     try:

@@ -121,15 +121,21 @@ def bench_deck(deck, header, netlist, nodeset):
     return "\n".join([lines[0]] + includes + lines[1:]) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", help="bench deck, run in $SIGNOFF_DIR with the run's header and cells")
-    args = parser.parse_args(argv)
+def run_paths(parser):
+    """The run folder, header and cells that signoff gives a command bench, or a usage error."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
         parser.error("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return folder, header, netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", help="bench deck, run in $SIGNOFF_DIR with the run's header and cells")
+    args = parser.parse_args(argv)
+    folder, header, netlist = run_paths(parser)
     try:
         with open(args.deck) as handle:
             deck = handle.read()

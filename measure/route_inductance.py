@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from measure.nodeset import NodesetError, run_ngspice
+from measure.nodeset import NodesetError, run_ngspice, run_paths
 
 # The sign-off refuses an inductor inside a drawn cell's netlist, so the extraction carries each
 # route's series R alone, and this bench adds the route's L behind it in its own copy of the cells.
@@ -68,11 +68,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.getcwd())
     args = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        parser.error("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder, header, netlist = run_paths(parser)
     try:
         inductance = load_routes(args.root)
         with open(netlist) as handle:
