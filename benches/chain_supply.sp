@@ -17,7 +17,9 @@ foreach step 0 0.05
     reset
 
     * solve the operating point by a cold-start transient, as chain_fixture.sp explains
-    optran 0 0 0 1n 4u 0
+    * Steps of 1 ns failed at ss_hot on the lowered supply with the redrawn core, so this deck
+    * keeps 0.2 ns steps.
+    optran 0 0 0 0.2n 4u 0
     tran 0.5p 10n 0 0.5p
     write chain_{$tag}_p{$phase}.raw
   end
