@@ -43,40 +43,43 @@ The drawn cells' areas from their sign-off (`CELL.area_um2`): the mixer went fro
 
 | Row | Limit | At tt | Worst | Corner | From |
 |---|---|---|---|---|---|
-| conversion_gain_typical | at least 6 dB | 13.33 | 13.33 | tt | extracted mixer and lo_buffer, others schematic |
-| conversion_gain | at least 6 dB | 13.33 | 8.948 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| conversion_gain_mismatch | at least 6 dB |  | 12.23 | tt sample 6 | extracted mixer and lo_buffer, others schematic |
-| input_compression | at most 1 dB | 0.6781 | 0.7435 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| supply_gain_shift | at most 0.1 dB | 0.0176 | 0.04567 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| lna_noise_figure | at most 6 dB | 3.238 | 4.994 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| input_match | at most -10 dB | -18.94 | -12.25 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| rollett_k | at least 1 | 7.508 | 6.363 | ff_hot | extracted mixer and lo_buffer, others schematic |
-| rollett_delta | at most 1 | 0.734 | 0.7344 | ff_cold | extracted mixer and lo_buffer, others schematic |
-| base_inductor_margin | at most 1 | 0.113 | 0.1243 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| cascode_node_resistance | at least 0 ohm | 4.771 | 3.773 | ff_cold | extracted mixer and lo_buffer, others schematic |
-| power | at most 35 mW | 25.76 | 25.76 | tt | extracted mixer and lo_buffer, others schematic |
-| vce_max | at most 1.5 V | 1.287 | 1.394 | ff_hot | extracted mixer and lo_buffer, others schematic |
-| vce_max_startup | at most 1.5 V | 1.325 | 1.442 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| conversion_gain_typical | at least 6 dB | 12.79 | 12.79 | tt | extracted mixer and lo_buffer, others schematic |
+| conversion_gain | at least 6 dB | 12.79 | 8.404 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| conversion_gain_mismatch | at least 6 dB |  | 11.64 | tt sample 6 | extracted mixer and lo_buffer, others schematic |
+| input_compression | at most 1 dB | 0.5167 | 0.6619 | ss_cold | extracted mixer and lo_buffer, others schematic |
+| supply_gain_shift | at most 0.1 dB | 0.01819 | 0.04244 | ss_cold | extracted mixer and lo_buffer, others schematic |
+| lna_noise_figure | at most 6 dB | 3.293 | 5.088 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| input_match | at most -10 dB | -28.98 | -13.4 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| rollett_k | at least 1 | 3.987 | 3.351 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| rollett_delta | at most 1 | 0.7325 | 0.7333 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| base_inductor_margin | at most 1 | 0.1133 | 0.1246 | ss_cold | extracted mixer and lo_buffer, others schematic |
+| cascode_node_resistance | at least 0 ohm | 4.53 | 3.646 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| power | at most 35 mW | 25.74 | 25.74 | tt | extracted mixer and lo_buffer, others schematic |
+| vce_max | at most 1.5 V | 1.238 | 1.337 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| vce_max_startup | at most 1.5 V | 1.326 | 1.443 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | bias_startup | at least 5 uA | 24.97 | 21.26 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| model_agreement | at most 1 dB | 0.2524 | 0.3614 | ss_hot | model bench (extracted mixer and lo_buffer, others schematic) |
-| cascade_noise_figure (stretch) | at most 8 dB | 7.031 | 10.71 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| iip3 (stretch) | at least -16 dBm | -15.02 | -15.39 | ss_cold | model bench (extracted mixer and lo_buffer, others schematic) |
-| model_ghost_sideband | at most -53 dBc | -67.49 | -55.65 | ss_cold | model bench (extracted mixer and lo_buffer, others schematic) |
-| lna_ring_down | at most 0.1 | 0.001209 | 0.008516 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| supply_ghost_sideband | at most -53 dBc | -67.42 | -55.75 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| vce_max_startup_top_supply | at most 1.5 V |  | 1.442 | ff_cold vdd=1.58 | extracted mixer and lo_buffer, others schematic |
-| bias_core_settling | at most 10 % | 1.319e-05 | 5.675e-05 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| image_rejection | at most -30 dBc | -55.52 | -48.71 | ff_cold | extracted mixer and lo_buffer, others schematic |
-| lna_sp_operating_point | at most 0.5 mV | 0.05859 | 0.06582 | ff_hot | extracted mixer and lo_buffer, others schematic |
-| lna_noise_operating_point | at most 0.5 mV | 0.05859 | 0.0783 | ff_cold | extracted mixer and lo_buffer, others schematic |
-| cascade_noise_operating_point | at most 0.5 mV | 0.05814 | 0.2133 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| vce_max_compression | at most 1.5 V | 1.309 | 1.422 | ff_hot | extracted mixer and lo_buffer, others schematic |
-| vce_max_supply_step | at most 1.5 V | 1.287 | 1.394 | ff_hot | extracted mixer and lo_buffer, others schematic |
-| vce_max_model_chain | at most 1.5 V | 1.287 | 1.394 | ff_hot | model bench (extracted mixer and lo_buffer, others schematic) |
-| vce_max_cascade_noise | at most 1.5 V | 1.326 | 1.442 | ff_cold | extracted mixer and lo_buffer, others schematic |
-| vce_max_lna_kick | at most 1.5 V | 1 | 1.148 | ff_cold | extracted mixer and lo_buffer, others schematic |
-| vce_max_image_mismatch | at most 1.5 V |  | 1.397 | ff_cold sample 12 | extracted mixer and lo_buffer, others schematic |
-| image_rejection_mismatch | at most -30 dBc |  | -24.43 | tt, 3sigma of 30 samples | extracted mixer and lo_buffer, others schematic |
+| model_agreement | at most 1 dB | 0.02445 | 0.2528 | ss_hot | model bench (extracted mixer and lo_buffer, others schematic) |
+| cascade_noise_figure (stretch) | at most 8 dB | 6.477 | 9.905 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| iip3 (stretch) | at least -16 dBm | -13.16 | -14.22 | ss_cold | model bench (extracted mixer and lo_buffer, others schematic) |
+| model_ghost_sideband | at most -53 dBc | -67.35 | -56.77 | ss_cold | model bench (extracted mixer and lo_buffer, others schematic) |
+| lna_ring_down | at most 0.1 | 0.001589 | 0.007632 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| supply_ghost_sideband | at most -53 dBc | -67.15 | -56.77 | ss_cold | extracted mixer and lo_buffer, others schematic |
+| vce_max_startup_top_supply | at most 1.5 V |  | 1.426 | ss_hot vdd=1.58 | extracted mixer and lo_buffer, others schematic |
+| bias_core_settling | at most 10 % | 6.121e-06 | 5.674e-05 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| image_rejection | at most -30 dBc | -58.75 | -49.78 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| conversion_gain_route_inductance | at least 6 dB | 12.75 | 8.339 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| vce_max_route_inductance | at most 1.5 V | 1.249 | 1.349 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| lna_sp_operating_point | at most 0.5 mV | 0.05963 | 0.05963 | tt | extracted mixer and lo_buffer, others schematic |
+| lna_noise_operating_point | at most 0.5 mV | 0.05963 | 0.0799 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| cascade_noise_operating_point | at most 0.5 mV | 0.05714 | 0.217 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| vce_max_compression | at most 1.5 V | 1.257 | 1.362 | ff_hot | extracted mixer and lo_buffer, others schematic |
+| vce_max_supply_step | at most 1.5 V | 1.238 | 1.337 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| vce_max_model_chain | at most 1.5 V | 1.238 | 1.337 | ff_cold | model bench (extracted mixer and lo_buffer, others schematic) |
+| vce_max_cascade_noise | at most 1.5 V | 1.326 | 1.443 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| vce_max_lna_kick | at most 1.5 V | 0.9987 | 1.146 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| vce_max_image_mismatch | at most 1.5 V |  | 1.358 | ff_cold sample 25 | extracted mixer and lo_buffer, others schematic |
+| image_rejection_mismatch | at most -30 dBc |  | -35.2 | tt sample 4 | extracted mixer and lo_buffer, others schematic |
+| image_rejection_3sigma | at most -30 dBc |  | -21.32 | ss_cold, 3sigma of 30 samples | extracted mixer and lo_buffer, others schematic |
 
 <!-- end of results -->
 
