@@ -29,6 +29,15 @@ def model_of(words):
     return plain[-1].lower() if plain else ""
 
 
+def end_pin(words, device_end, net):
+    """The pin of an instance line that holds a route's device end on the net, or None."""
+    model, pins = PINS[device_end]
+    if not words or words[0][0] not in "xX" or not model_of(words).startswith(model):
+        return None
+    hits = [pin for pin in pins if len(words) > pin and words[pin] == net]
+    return hits[0] if hits else None
+
+
 def insert(lines, routes, inductance=False):
     """Return the netlist lines with each route's device end moved behind a resistor to its far end.
 
@@ -48,19 +57,16 @@ def insert(lines, routes, inductance=False):
         far_end = tuple(route["far_end"])
         if device_end not in PINS:
             raise InsertError(f"{route['name']}: cannot move a {'/'.join(device_end)} end")
-        model, pins = PINS[device_end]
         node = route_node(route)
 
         # move the device end's pins onto the route's own node
         count = 0
         for index in range(starts[0] + 1, ends[0]):
             words = lines[index].split()
-            if not words or not words[0][0] in "xX" or not model_of(words).startswith(model):
+            pin = end_pin(words, device_end, net)
+            if pin is None:
                 continue
-            hits = [pin for pin in pins if len(words) > pin and words[pin] == net]
-            if not hits:
-                continue
-            words[hits[0]] = node
+            words[pin] = node
             lines[index] = " ".join(words)
             count += 1
         # a MOS drawn as several subcells is one device once its fingers are merged

@@ -425,7 +425,7 @@ def check_netlist(routes, netlist_path, cell):
     Each route's device end must hold as many terminals on its net in the netlist as in the
     drawing. A MOS is counted by its fingers in one netlist and as one device in another, so a
     MOS end needs only to be there."""
-    from insert_routes import PINS, model_of
+    from insert_routes import end_pin
     with open(netlist_path) as handle:
         lines = handle.read().splitlines()
     inside = False
@@ -443,9 +443,7 @@ def check_netlist(routes, netlist_path, cell):
     if not instances:
         raise RouteError(f"{netlist_path}: no subcircuit {cell} with devices")
     for route in routes:
-        model, pins = PINS[tuple(route["device_end"])]
-        count = sum(1 for words in instances if model_of(words).startswith(model)
-                    and any(len(words) > pin and words[pin] == route["net"] for pin in pins))
+        count = sum(1 for words in instances if end_pin(words, tuple(route["device_end"]), route["net"]) is not None)
         fingers = tuple(route["device_end"]) == ("mos",) and count >= 1
         if count != route["devices"] and not fingers:
             raise RouteError(f"{route['name']}: {count} device ends on {route['net']} in {netlist_path}, "
