@@ -182,7 +182,45 @@ def arguments(out, **changes):
     return [CONFIG] + [part for key, value in given.items() for part in (f"--{key}", value)]
 
 
-def test_datasheet_is_written(tmp_path):
+# the core that a run simulated
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_core_note_names_only_the_runs_of_an_older_core(monkeypatch, order):
+    older = {"aaa1111": True, "bbb2222": False, "ccc3333": True}
+    monkeypatch.setattr(datasheet, "redrawn_since", lambda commit: older[commit])
+    commits = ["aaa1111", "bbb2222", "ccc3333", "aaa1111"][::order]
+    note = datasheet.core_note(commits)[0]
+    print(note)
+    # each run once, in the order first met: the reversed list also starts with aaa1111
+    assert "at commits aaa1111 and ccc3333," in note
+    assert "bbb2222" not in note
+
+
+def test_core_note_of_the_present_core_is_empty():
+    assert datasheet.core_note(["HEAD"]) == []
+
+
+def test_run_of_the_first_drawn_core_is_named():
+    # the furlrx record of the first drawn core, before the mixer and LO buffer were redrawn
+    note = datasheet.core_note(["8a5a9c0"])[0]
+    assert note.startswith("The runs at commit 8a5a9c0,")
+    assert "redrawn since" in note
+
+
+@pytest.mark.parametrize("commit", ["fffffff0", "not-a-commit"])
+def test_run_of_an_unknown_commit_fails(commit):
+    with pytest.raises(datasheet.DatasheetError, match="not in git"):
+        datasheet.core_note([commit])
+
+
+def test_stamp_commit():
+    assert datasheet.stamp_commit("commit 9dd15e6, 2026-12-23") == "9dd15e6"
+    assert datasheet.stamp_commit("commit 988c911 with local changes, 2026-12-23") == "988c911"
+
+
+def test_datasheet_is_written(tmp_path, monkeypatch):
+    # the test record's commit 0123abc is not in git, so the core it ran is given here
+    monkeypatch.setattr(datasheet, "redrawn_since", lambda commit: commit == "0123abc")
     assert datasheet.main(arguments(tmp_path)) == 0
     rst = (tmp_path / "datasheet.rst").read_text()
     html = (tmp_path / "datasheet.html").read_text()
@@ -192,6 +230,9 @@ def test_datasheet_is_written(tmp_path):
     assert "     - 13.25\n" in rst
     assert "commit 0123abc" in rst
     assert "reads -14.4 and -14.5 dBm" in rst
+    assert "The runs at commit 0123abc," in rst
+    for statement in (datasheet.SUPPLY_RISE, datasheet.ABOVE_50GHZ, datasheet.QUASI_STATIC_GHOST):
+        assert statement.split(". ")[0] in rst
     plots = sorted(os.listdir(tmp_path / "datasheet"))
     assert plots == ["band_gain.png", "chirp.png", "compression.png", "power_blocks.png", "s11_k.png",
                      "two_tone.png"]

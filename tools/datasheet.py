@@ -30,12 +30,27 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PLOT_LIMIT_BYTES = 400_000
 DPI = 90
 
+# limits of use that the benches do not cover: the start-up bench rises from discharged nodes, and
+# the stability rows stop at 50 GHz
+SUPPLY_RISE = ("The supply must rise from 0 V, with every node discharged, over 100 ns or longer. A faster "
+               "rise, or a supply that returns 1 us after falling to 0 V or dipping to 0.5 V, puts more than "
+               "1.5 V across the LO switching pair.")
+ABOVE_50GHZ = ("The input's real part and Rollett K are held from 1 to 50 GHz. Above 50 GHz the input shows "
+               "negative resistance, so rf_in must see a lossy termination there, such as the 50 ohm antenna "
+               "port. A near-lossless one, such as an open pad, makes the LNA oscillate.")
+# the ripple figures take the gain's DC supply slope
+QUASI_STATIC_GHOST = ("The ghost sidebands come from the gain's DC supply slope, so they hold for slow ripple. The "
+                      "gain moves more on a fast supply change than at DC, so ripple at 1 MHz and above gives "
+                      "higher sidebands than these figures.")
+# the scripts that draw the core, to tell whether a run's core is the one now drawn
+DRAWN_SOURCES = ["layout/mixer.tcl", "layout/lo_buffer.tcl"]
+
 TOP_PORTS = ["rf_in", "lo_in", "if_p", "if_n", "vcc", "gnd"]
 PORTS = [
-    ("rf_in", "input", "antenna, 24 GHz, 50 ohm single-ended"),
+    ("rf_in", "input", "antenna, 24 GHz, 50 ohm single-ended. " + ABOVE_50GHZ),
     ("lo_in", "input", "LO, 16 GHz (two thirds of RF) at -5 dBm from a 50 ohm source"),
     ("if_p, if_n", "output", "differential IF, 8 GHz, into 100 ohm"),
-    ("vcc", "supply", "1.43 to 1.58 V, 1.5 V typical"),
+    ("vcc", "supply", "1.43 to 1.58 V, 1.5 V typical. " + SUPPLY_RISE),
     ("gnd", "supply", "ground"),
 ]
 BLOCKS = [("lna", 6.0), ("mixer", 3.75), ("lo_buffer", 3.75), ("if_buffer", 3.0), ("bias", 0.75)]
@@ -176,6 +191,36 @@ def last_commit(path):
     if result.returncode != 0 or not result.stdout.strip():
         raise DatasheetError(f"{path}: not in git, so its picture names no run")
     return result.stdout.strip()
+
+
+def stamp_commit(stamp):
+    """The commit that a run stamp names."""
+    return stamp.split()[1].rstrip(",")
+
+
+def redrawn_since(commit):
+    """Whether the core's drawing scripts differ between a run's commit and the checkout's HEAD."""
+    known = subprocess.run(["git", "rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}"],
+                           capture_output=True, text=True)
+    if known.returncode != 0:
+        raise DatasheetError(f"commit {commit} is not in git, so the drawn core of its run cannot be named")
+    result = subprocess.run(["git", "diff", "--quiet", commit, "HEAD", "--"] + DRAWN_SOURCES,
+                            capture_output=True, text=True)
+    if result.returncode not in (0, 1):
+        raise DatasheetError(f"git diff {commit} HEAD failed: {result.stderr.strip()}")
+    return result.returncode == 1
+
+
+def core_note(commits):
+    """A sentence naming the runs made on a core drawn before the present one, or nothing."""
+    older = [commit for commit in dict.fromkeys(commits) if redrawn_since(commit)]
+    if not older:
+        return []
+    runs = older[0] if len(older) == 1 else ", ".join(older[:-1]) + " and " + older[-1]
+    plural = "s" if len(older) > 1 else ""
+    return [f"The runs at commit{plural} {runs}, named beside the figures below and under the curves, simulated "
+            f"the mixer and LO buffer as drawn then, and the core has been redrawn since. The README's results "
+            f"table gives the figures of the shipped core.", ""]
 
 
 # electrical table
@@ -561,8 +606,11 @@ def build(arguments, staging):
     plot_two_tone(plt, rows, iip3, os.path.join(plots, "two_tone.png"), model_origin)
     ghost = plot_chirp(plt, chirp_spectrum(chain), os.path.join(plots, "chirp.png"), model_origin)
 
+    runs = [commit for commit, _, _ in sources.values()]
+    runs += [stamp_commit(stamp) for stamp in (sparam_run, band_run, power_run, two_tone_run, model_run)]
     return document_text({
-        "out": arguments.out, "sources": sources, "main": sources[main_name], "at_tt": at_tt,
+        "core_note": core_note(runs), "out": arguments.out, "sources": sources, "main": sources[main_name],
+        "at_tt": at_tt,
         "electrical": electrical, "power": power, "band": band, "match": match, "p1db": p1db,
         "iip3": iip3, "ghost": ghost, "pictures": pictures, "cells": cells, "bench_source": bench_source,
         "model_run": model_run, "sparam_run": sparam_run, "band_run": band_run, "power_run": power_run,
@@ -618,6 +666,7 @@ def document_text(found):
         f"by make record: {record_runs}. A row without figures has not been measured in those runs.",
         "",
     ]
+    lines += found["core_note"]
     lines += list_table("Electrical characteristics",
                         ["Row", "Limit", "Min", "Typ", "Max", "Unit", "Over", "Source", "Run"],
                         found["electrical"], [18, 12, 7, 7, 7, 5, 12, 16, 16])
@@ -648,7 +697,7 @@ def document_text(found):
         "Input reflection of the LNA loaded by the RF balun and mixer, and Rollett K of its two-port, "
         f"from 1 to 50 GHz at tt (S11 {match['s11_db']:.1f} dB at {match['s11_ghz']:.2f} GHz, least K "
         f"{match['k_min']:.2f}; lna_sp bench, "
-        f"{found['bench_source']}, make datasheet run at {found['sparam_run']}).")
+        f"{found['bench_source']}, make datasheet run at {found['sparam_run']}). {ABOVE_50GHZ}")
     points = ", ".join(f"{row[0]:g}" for row in band)
     lines += figure_block(
         image("band_gain.png"), "conversion gain over the band",
@@ -674,7 +723,7 @@ def document_text(found):
         image("chirp.png"), "chirp beat spectrum with ripple sidebands",
         f"Beat spectrum of one target 5 MHz away in a 250 MHz, 50 us chirp through the model at tt, with "
         f"20 mV of 1 MHz ripple on the supply, whose sidebands (ghost targets) reach {found['ghost']:.1f} dBc "
-        f"(make model run at {found['model_run']}).")
+        f"(make model run at {found['model_run']}). {QUASI_STATIC_GHOST}")
 
     # drawn core
     lines += heading("Drawn core", "-")

@@ -1,6 +1,6 @@
 # furlrx
 
-furlrx is the 24 GHz receive front end of an FMCW radar chip, delivered as hard IP on IHP SG13G2. It converts the antenna signal at 24 GHz to a differential first IF at 8 GHz that drives 100 ohm, with a 16 GHz LO (two thirds of RF) from a -5 dBm source, so LO self-mixing lands at DC. It runs from one supply of 1.43 to 1.58 V over -40 to 105 C. The signal path is npn13G2 HBTs only, and sg13_hv MOS devices appear only in bias and current sources. The design concern is conversion gain that does not move with the supply, because supply ripple puts sidebands on every beat tone and those read as ghost targets.
+furlrx is the 24 GHz receive front end of an FMCW radar chip, delivered as hard IP on IHP SG13G2. It converts the antenna signal at 24 GHz to a differential first IF at 8 GHz that drives 100 ohm, with a 16 GHz LO (two thirds of RF) from a -5 dBm source, so LO self-mixing lands at DC. It runs from one supply of 1.43 to 1.58 V over -40 to 105 C. The supply must rise from 0 V, with every node discharged, over 100 ns or longer. A faster rise, or a supply that returns 1 us after falling to 0 V or dipping to 0.5 V, puts more than 1.5 V across the LO switching pair. The signal path is npn13G2 HBTs only, and sg13_hv MOS devices appear only in bias and current sources. The design concern is conversion gain that does not move with the supply, because supply ripple puts sidebands on every beat tone and those read as ghost targets.
 
 ```
 rf_in ──► LNA ──► RF balun ──► gm pair ══ fold ══► quad ══► IF loads ──► IF buffer ──► if_p / if_n (100 ohm)
@@ -82,6 +82,8 @@ The drawn cells' areas from their sign-off (`CELL.area_um2`): the mixer went fro
 | image_rejection_3sigma | at most -30 dBc |  | -21.32 | ss_cold, 3sigma of 30 samples | extracted mixer and lo_buffer, others schematic |
 
 <!-- end of results -->
+
+The two ghost rows, model_ghost_sideband and supply_ghost_sideband, come from the gain's DC supply slope, so they hold for slow ripple. The gain moves more on a fast supply change than at DC, so ripple at 1 MHz and above gives higher sidebands than these figures.
 
 Regenerate the table after a sign-off run with `python3 tools/results_table.py signoff/furlrx.toml build/signoff/furlrx/spec/values.csv --readme README.md`.
 
