@@ -42,9 +42,6 @@ ABOVE_50GHZ = ("The input's real part and Rollett K are held from 1 to 50 GHz. A
 QUASI_STATIC_GHOST = ("The ghost sidebands come from the gain's DC supply slope, so they hold for slow ripple. The "
                       "gain moves more on a fast supply change than at DC, so ripple at 1 MHz and above gives "
                       "higher sidebands than these figures.")
-# the scripts that draw the core, to tell whether a run's core is the one now drawn
-DRAWN_SOURCES = ["layout/mixer.tcl", "layout/lo_buffer.tcl"]
-
 TOP_PORTS = ["rf_in", "lo_in", "if_p", "if_n", "vcc", "gnd"]
 PORTS = [
     ("rf_in", "input", "antenna, 24 GHz, 50 ohm single-ended. " + ABOVE_50GHZ),
@@ -60,6 +57,8 @@ TWO_TONE_FIGURES = ["iip3_low_dbm", "iip3_high_dbm", "im3_slope_db_per_db"]
 BAND_POINTS = 5
 CELLS = [(cell, f"cells/{cell}.sp") for cell in ("lna", "mixer", "lo_buffer", "if_buffer", "bias")]
 DRAWN_PICTURES = [("mixer", "doc/layout_mixer.png"), ("lo_buffer", "doc/layout_lo_buffer.png")]
+# the scripts that draw the core, to tell whether a run's core is the one now drawn
+DRAWN_SOURCES = [f"layout/{cell}.tcl" for cell, _ in DRAWN_PICTURES]
 
 
 class DatasheetError(Exception):
@@ -216,9 +215,8 @@ def core_note(commits):
     older = [commit for commit in dict.fromkeys(commits) if redrawn_since(commit)]
     if not older:
         return []
-    runs = older[0] if len(older) == 1 else ", ".join(older[:-1]) + " and " + older[-1]
     plural = "s" if len(older) > 1 else ""
-    return [f"The runs at commit{plural} {runs}, named beside the figures below and under the curves, simulated "
+    return [f"The runs at commit{plural} {spoken_list(older)}, named beside the figures below and under the curves, simulated "
             f"the mixer and LO buffer as drawn then, and the core has been redrawn since. The README's results "
             f"table gives the figures of the shipped core.", ""]
 
@@ -268,6 +266,11 @@ def summary(records):
     }
 
 
+def spoken_list(items):
+    """Items as a sentence lists them: a, b and c."""
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -278,8 +281,7 @@ def over_text(found):
         parts.append("tt" if found["corners"] == 1 else f"{found['corners']} corners")
     if found["samples"]:
         places = found.get("sample_corners") or ["tt"]
-        where = places[0] if len(places) == 1 else ", ".join(places[:-1]) + " and " + places[-1]
-        parts.append(f"{found['samples']} samples at {where}")
+        parts.append(f"{found['samples']} samples at {spoken_list(places)}")
     parts += found.get("statistics", [])
     return ", ".join(parts) + "".join(f", {at}" for at in found["at"])
 
@@ -610,8 +612,7 @@ def build(arguments, staging):
     runs += [stamp_commit(stamp) for stamp in (sparam_run, band_run, power_run, two_tone_run, model_run)]
     return document_text({
         "core_note": core_note(runs), "out": arguments.out, "sources": sources, "main": sources[main_name],
-        "at_tt": at_tt,
-        "electrical": electrical, "power": power, "band": band, "match": match, "p1db": p1db,
+        "at_tt": at_tt, "electrical": electrical, "power": power, "band": band, "match": match, "p1db": p1db,
         "iip3": iip3, "ghost": ghost, "pictures": pictures, "cells": cells, "bench_source": bench_source,
         "model_run": model_run, "sparam_run": sparam_run, "band_run": band_run, "power_run": power_run,
         "two_tone": two_tone, "two_tone_run": two_tone_run,
