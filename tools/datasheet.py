@@ -216,9 +216,9 @@ def core_note(commits):
     if not older:
         return []
     plural = "s" if len(older) > 1 else ""
-    return [f"The runs at commit{plural} {spoken_list(older)}, named beside the figures below and under the curves, simulated "
-            f"the mixer and LO buffer as drawn then, and the core has been redrawn since. The README's results "
-            f"table gives the figures of the shipped core.", ""]
+    return [f"The runs at commit{plural} {spoken_list(older)}, named beside the figures below and under the "
+            f"curves, simulated the mixer and LO buffer as drawn then, and the core has been redrawn since. The "
+            f"README's results table gives the figures of the shipped core.", ""]
 
 
 # electrical table
