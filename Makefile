@@ -22,9 +22,9 @@ JOBS ?= 4
 SIM_SOURCES := cells benches measure model signoff sweeps layout
 RUN_STAMP = echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(SIM_SOURCES) || echo ' with local changes'), $$(date +%F)"
 
-.PHONY: check test draw extract layout pictures signoff sim crossings settle model budget record datasheet
+.PHONY: check test draw wide_space extract layout pictures signoff sim crossings settle model budget record datasheet
 
-check: test extract signoff
+check: test wide_space extract signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +38,15 @@ $(LAYOUT)/npn13G2.gds: layout/kit_npn.py
 
 $(LAYOUT)/%.gds: layout/%.tcl $(LAYOUT)/npn13G2.gds
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+
+# the kit's wide-line space rules on each drawn cell, which signoff's DRC does not report where both
+# lines are wide (layout/wide_space.py)
+wide_space: draw
+	@status=0; \
+	for cell in $(DRAWN); do \
+		$(PYTHON) layout/wide_space.py $(LAYOUT)/$$cell.gds $$cell || status=1; \
+	done; \
+	exit $$status
 
 # extract the drawn cells, merge each MOS's fingers back into one device and put in the routes
 # Magic writes every finger as a device of its own, which made the chain ten times slower. The
@@ -63,7 +72,7 @@ doc/layout_%.png: $(LAYOUT)/%.gds layout/snapshot.py
 	$(KLAYOUT_PYTHON) layout/snapshot.py $*
 
 # DRC, LVS and extraction of each drawn cell
-layout: draw
+layout: wide_space
 	$(PYTHON) layout/centroid.py $(LAYOUT)/mixer.gds
 	@for cell in $(DRAWN); do \
 		echo "== signoff run signoff/furlrx_$$cell.toml"; \

@@ -392,7 +392,7 @@ ngspice 45 writes into freed memory when an operating point is solved after a tr
 The drawn core
 --------------
 
-The mixer (190 by 131 um) and the LO buffer pass DRC with no error and match LVS in their own configurations, where each block's power is taken on its extraction at tt (``signoff run signoff/furlrx_mixer.toml`` and ``furlrx_lo_buffer.toml``). Every bench of ``signoff/furlrx.toml`` simulates the C-only extraction of both cells (``make extract``), with the LNA, IF buffer and bias as schematics.
+The mixer (190 by 131 um) and the LO buffer pass DRC with no error and match LVS in their own configurations, and ``make wide_space`` finds no place closer than the kit's wide-line space rules ask, which signoff's DRC does not report where both lines are wide (see the README's layout section), where each block's power is taken on its extraction at tt (``signoff run signoff/furlrx_mixer.toml`` and ``furlrx_lo_buffer.toml``). Every bench of ``signoff/furlrx.toml`` simulates the C-only extraction of both cells (``make extract``), with the LNA, IF buffer and bias as schematics.
 
 Magic writes every MOS finger as a device of its own, 283 in the mixer and 168 in the LO buffer, and the chain ran about 30 times slower on that netlist. ``make extract`` merges each device's fingers back into one device with its finger count (``layout/merge_fingers.py``). The chain was still about 5 times slower than on the schematic, with the same time points and Newton iterations, because ngspice's default sparse solver spent 23 of 34 s of a 2 ns run factoring the matrix that the extraction's coupling capacitors fill in. The chain decks select ngspice's KLU solver, which takes a 2 ns run at tt from 33.8 s to 7.7 s and gives the same figures to every printed digit (``chain`` at tt, extracted, 14.4857 dB, -51.4288 dBc and 25.6179 mW with either solver). KLU does not run ``.noise``, so ``cascade_noise``, ``lna_noise`` and ``lna_sp`` keep the default solver.
 
@@ -1404,6 +1404,7 @@ Mixer and LO buffer
 * The quad sinks' drain Metal1, contacted over the whole width of 44 strips a side, put 18 fF from each quad node to the sink gate. Contacts over 30% of each strip give 10.5 fF, and the drains keep most of that length for their vias, which holds the sink route at 0.80 ohm hot.
 * The tail bus crossed under the gm array on Metal4 over the rf plates. A Metal3 via field added to those plates then coupled rf to the tail by 2.4 fF, and the chain lost 0.14 dB at tt. The bus crosses on Metal5, which gave 0.1 dB of that back.
 * rf_n read 2.3 ohm hot, because its Metal2 plate must stay under row 3's base strip and its straps met the plate through one row of Via2 cuts. A Via2 field over the whole plate and 2.5 um straps give 0.83 ohm.
+* The quad sinks' source bands stood 0.35 um from their drain bands, which the vias' 0.06 um Metal3 margins brought to 0.23 um between the 0.57 um source strap and the 2.1 um drain plate, against the 0.24 um of rule M3.e. signoff's DRC did not report it, because the kit's deck measures two wide lines with shielding on. The bands stand 0.4 um apart, which gives 0.28 um with the same via rows, and layout/wide_space.py checks the wide-line rules.
 * LVS found gate bars that crossed guard rings and shorted ib to gnd and gate_p to vcc, and a few base and emitter straps that stopped short of their bus. DRC found Metal1 0.21 um from a gate contact where a wide bus merged ring contacts, 2.4 um gaps between wells, ptap and Metal3 wide-metal spacing, Via2 cuts off the grid where two via areas overlapped in part, and IF load rsil over the quad dummies' substrate ring. The gate bars cross the rings on Metal2 bridges, and the rest were redrawn.
 
 LNA

@@ -484,7 +484,9 @@ place cap_cmim xcfold_n $fold_cap_inner $fold_low w $fold_size l $fold_size
 # Under the bottom plate the sink's drains reach the quad emitters on Metal3 and Metal4 with
 # no route of their own, and Via4 joins them to the plate over the whole drain field. The
 # contacts cover 30% of each strip, which takes the Metal1 beside the gates off the quad
-# nodes. Most of that length goes to the drains' vias, the sources keeping one row.
+# nodes. Most of that length goes to the drains' vias, the sources keeping one row. The two
+# bands stand 0.4 um apart, so the Metal3 of the drain plate, 2.1 um wide, keeps 0.28 um from
+# the source strap beside it, where the kit asks 0.24 um beside a line wider than 0.39 um.
 set sink_width 20.38
 set sink_halves {23.6 37.4}
 set sink_inner 28.62
@@ -498,10 +500,10 @@ foreach side {p n} sign {-1 1} {
         set yc [expr {$y0 + 5.59}]
         if {$e_flip} {
             set drain_band [list [expr {$yc - 1.5}] [expr {$yc + 0.6}]]
-            set source_band [list [expr {$yc + 0.95}] [expr {$yc + 1.5}]]
+            set source_band [list [expr {$yc + 1.0}] [expr {$yc + 1.5}]]
         } else {
             set drain_band [list [expr {$yc - 0.6}] [expr {$yc + 1.5}]]
-            set source_band [list [expr {$yc - 1.5}] [expr {$yc - 0.95}]]
+            set source_band [list [expr {$yc - 1.5}] [expr {$yc - 1.0}]]
         }
         lassign [mos_wire $name $drain_band $source_band] drain source gate fixed
         set sink_box($side,$index) [list $drain $source $gate $fixed]

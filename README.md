@@ -96,14 +96,15 @@ Set up and run the whole sign-off:
     python3 -m pip install -r requirements.txt
     make check
 
-`make check` is the test command. It runs the measurement code's tests with pytest, draws and extracts the mixer and LO buffer with Magic, and then runs `signoff run` on each configuration in signoff/: furlrx.toml (kind models, every row of the chain), furlrx_mixer.toml and furlrx_lo_buffer.toml (kind analog, DRC, LVS, extraction and each block's own power row). The drawn cells' configurations run on one core each beside the chain's, and their logs are printed after its own. Each run ends with its verdict line. `make check SIGNOFF_JOBS=N` gives the chain's run N jobs (10 by default, as the design notes explain under Run time). To run every bench at one corner while you work, use `make sim CORNER=ss_hot`, or one bench with `signoff sim signoff/furlrx.toml chain --corner tt`.
+`make check` is the test command. It runs the measurement code's tests with pytest, draws the mixer and LO buffer with Magic, checks both against the kit's wide-line space rules (`make wide_space`), extracts them, and then runs `signoff run` on each configuration in signoff/: furlrx.toml (kind models, every row of the chain), furlrx_mixer.toml and furlrx_lo_buffer.toml (kind analog, DRC, LVS, extraction and each block's own power row). The drawn cells' configurations run on one core each beside the chain's, and their logs are printed after its own. Each run ends with its verdict line. `make check SIGNOFF_JOBS=N` gives the chain's run N jobs (10 by default, as the design notes explain under Run time). To run every bench at one corner while you work, use `make sim CORNER=ss_hot`, or one bench with `signoff sim signoff/furlrx.toml chain --corner tt`.
 
 | Target | What it does |
 |---|---|
-| `make check` | pytest, `make extract`, then `signoff run` on every configuration, the drawn cells' beside the chain's, each ending with its verdict |
+| `make check` | pytest, `make wide_space`, `make extract`, then `signoff run` on every configuration, the drawn cells' beside the chain's, each ending with its verdict |
 | `make test` | pytest alone, with a line of dots and a count of passed tests |
 | `make draw` | the mixer and LO buffer GDS in build/layout/, from layout/mixer.tcl and layout/lo_buffer.tcl |
-| `make layout` | `make draw`, the quad's centroid check, then KLayout DRC, netgen LVS and C-only extraction through `signoff run` on each drawn cell's configuration |
+| `make wide_space` | `make draw`, then layout/wide_space.py on each drawn cell: the kit's wide-line space rules M1.e, M1.f and M2.e to M5.f, which fails on any place closer than the rule asks |
+| `make layout` | `make wide_space`, the quad's centroid check, then KLayout DRC, netgen LVS and C-only extraction through `signoff run` on each drawn cell's configuration |
 | `make pictures` | the two PNGs of the drawn cells in doc/ |
 | `make sim CORNER=tt` | every bench at one corner, with its figures |
 | `make crossings` | lna_sp, chain and startup at the four crossing corners of sweeps/furlrx_crossings.toml, the figures in build/crossings/ and a table in build/crossings_table.rst |
@@ -118,6 +119,8 @@ Set up and run the whole sign-off:
 ## Layout
 
 The mixer (190 by 131 um) and the LO buffer (216 by 55 um) are drawn with Magic Tcl from the kit's generators for hv MOS, rsil and cap_cmim, and the kit's npn13G2 cell. Each is a floorplan about its signal core's vertical centre line, p side left and n side right, and its script draws every route as rectangles of its own. The quad is placed ABBA over BAAB with a dummy at each end of both rows, and the gm pair's twenty cells are interdigitated in four rows of five. The LO switching pair is eight unit cells a side in two common-centroid rows, because its offset sets the LO's second harmonic at the quad and the 2LO - RF image follows it. The LO buffer abuts the mixer's top edge, and its outputs meet the mixer's LO inputs 10 um either side of both cells' centre lines. Long rsil resistors are straight segments in series. `layout/centroid.py` reads the drawn mixer and checks that the quad's two sides, and the gm pair's, share one centroid within 0.063 um.
+
+signoff's DRC runs the kit's KLayout deck, which measures the wide-line space rules (M1.e and M1.f of Metal1, Mn.e and Mn.f of Metal2 to Metal5) with shielding on and so does not report two wide lines that stand too close. `layout/wide_space.py` measures those rules on both drawn cells with shielding off, from the kit's own rule table, and `make check` fails on any place it finds; the planted fault mixer_sink_strap_too_close of furlrx_mixer.toml brings one back and is caught by it. The recommended rule TM2.bR, which the deck measures the same way, is not checked.
 
 ![mixer](doc/layout_mixer.png)
 
@@ -146,6 +149,10 @@ The mixer (190 by 131 um) and the LO buffer (216 by 55 um) are drawn with Magic 
 | routes (furlrx_mixer, furlrx_lo_buffer) | r_rf24_ohm, l_rf24_ph, r_lo_ohm, l_lo_ph, r_if_ohm | the worst route of each class read back from the drawn GDS, its resistance at 105 C; the device ends must match the extracted netlist |
 
 Two products land on the 8 GHz IF, RF - LO and 2LO - RF. Each chain figure therefore comes from two transients at RF phases 0 and 90 degrees, and the IF phasor X, read over the last eight whole IF periods of a 10 ns record through a cubic spline of the simulator's points, gives the wanted gain G1 = (X0 - jX90)/2 and the image G2 = (X0 + jX90)/2. Conversion gain is the transducer gain, IF power into 100 ohm over the power available from the 50 ohm source. The largest Vce is taken over every HBT of the netlist in every transient of the bench. Each chain transient starts from an operating point that a 4 us transient from zero reaches (ngspice's optran, at 1 ns steps), because Newton's method and its stepping find the whole chain's DC point only at some corners. The image bench and the cascaded noise bench's conversion transients take 10 ns steps, which reach the same operating point in half the time, and measure/deckrun.py runs them again at 1 ns when a record is not finite. ngspice's .ac and .noise read wrong after that start, so the small-signal benches stay on Newton's operating point, which cascade_noise and the model's LNA and IF buffer deck seed with the node voltages of the same cold start. The small-signal benches (lna_sp, lna_noise, cascade_noise) check that their operating point agrees within 0.5 mV on every node with the state reached 2.5 us after a 100 ns supply ramp (op_drift_mv).
+
+## Known issues
+
+Misses of the kit's rules or of the project's own limits that signoff does not show are listed here by the name they were reported under. None is open. furlrx_mixer:drc:mixer/M3.e, at the four quad sink halves, is met: each source strap keeps 0.28 um from its 2.1 um drain plate, where the rule asks 0.24 um, and `make wide_space` finds no place closer than the rules ask in either drawn cell.
 
 ## Documents
 
