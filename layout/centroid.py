@@ -2,10 +2,9 @@
 
 import argparse
 import math
-import os
 import sys
 
-import klayout.db as db
+from gds import read_top
 
 # Magic writes each instance's name as GDS property 61.
 NAME_PROPERTY = 61
@@ -28,16 +27,7 @@ class LayoutError(ValueError):
 
 def device_centres(path, top_name):
     """Return {instance name: (x, y)} in um for every npn13G2 placed in the top cell."""
-    if not os.path.isfile(path):
-        raise LayoutError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LayoutError(f"{path}: not a readable GDS ({error})") from error
-    top = layout.cell(top_name)
-    if top is None:
-        raise LayoutError(f"{path}: no cell {top_name}")
+    _, top = read_top(path, top_name, LayoutError)
 
     centres = {}
     for instance in top.each_inst():

@@ -12,6 +12,8 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import dijkstra
 from scipy.sparse.linalg import spsolve
 
+from gds import read_top
+
 # Sheet resistance, temperature coefficient at 27 C and thickness of each routing metal, and the
 # resistance of one cut of each via, from the SG13G2 Process Specification, sections 2.13, 2.14 and
 # 2.16. Targets, not corners: the kit's corners move rsil, not the metals.
@@ -125,16 +127,7 @@ class Drawing:
     """A flattened drawn cell: each metal and via as a merged region, its labels and its devices."""
 
     def __init__(self, path, top_name):
-        if not os.path.isfile(path):
-            raise RouteError(f"{path}: no such file")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(path)
-        except RuntimeError as error:
-            raise RouteError(f"{path}: not a readable GDS ({error})") from error
-        self.top = self.layout.cell(top_name)
-        if self.top is None:
-            raise RouteError(f"{path}: no cell {top_name}")
+        self.layout, self.top = read_top(path, top_name, RouteError)
         self.dbu = self.layout.dbu
 
         # merged metals and vias, flattened

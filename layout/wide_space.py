@@ -17,6 +17,8 @@ import sys
 
 import klayout.db as db
 
+from gds import read_top
+
 RULE_TABLE = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
                           "sg13g2_tech_default.json")
 
@@ -56,20 +58,6 @@ def rule_values(path):
     return rules
 
 
-def read_cell(path, top_name):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable GDS ({error})") from error
-    top = layout.cell(top_name)
-    if top is None:
-        raise CheckError(f"{path}: no cell {top_name}")
-    return layout, top
-
-
 def violations(layout, top, layer, space, width, run):
     """Markers, as boxes in um, where a line wider than width lies closer than space to other
     metal of the layer over a parallel run of more than run."""
@@ -90,7 +78,7 @@ def violations(layout, top, layer, space, width, run):
 
 def check(gds, top_name, rules):
     """{rule name: markers} for every rule."""
-    layout, top = read_cell(gds, top_name)
+    layout, top = read_top(gds, top_name, CheckError)
     return {name: violations(layout, top, *values) for name, values in rules.items()}
 
 
