@@ -1341,7 +1341,7 @@ The changes below make up the difference, with what the fast cold corner turned 
 
 The run of commit 8815d74 (``signoff run signoff/furlrx.toml -j 3``, other work sharing the machine) took 81 minutes: 62 minutes of rows (179 CPU minutes) and 19 minutes of faults (21 CPU minutes, one core each). The 90 image runs are 40 of those CPU minutes. A list schedule of the measured runs, in the order of the rows, on 3 jobs gives 59 minutes of rows, close to the 62 measured. On the 8-core CI machine the same schedule gives about 22.5 minutes of rows with 10 jobs, and the model fault's five runs at once take about 5 minutes, as long as its slowest run (4.7 CPU minutes at ss_hot and at ff_hot in the fault run). With pytest, the extraction and the drawn cells' configurations beside the rows, the estimate for the whole ``.ci/run`` is about 29 minutes, and about 31 with 8 jobs. A whole run on 8 cores has not been made, and the run above used three jobs. Without the image's 90 runs it would be about 24 minutes. The same method gives about 36 minutes for ``.ci/run`` before the changes, which measured 46 to 49 minutes with a second checkout running beside it, so the estimate holds only for a machine that CI has to itself.
 
-With the redrawn core, its route resistance, the route inductance bench (five more chain runs) and the 90 image samples, a clean-clone ``.ci/run`` of commit c41086c with an empty HOME took 40 minutes on 8 cores with little else running: pytest, ``make extract``, 33 minutes of rows and 6 minutes of faults in ``signoff/furlrx.toml``, with the drawn cells' configurations beside it. That is over the 30 minutes that CI aims at, and it stands in signoff/pending (ci_time). The 90 image samples alone take about 40 CPU minutes, and the schedule ends on them, since they were the last rows to start. In that run ``chain_supply`` stopped at ss_hot on the lowered supply with "timestep too small" in its 1 ns cold start, so that deck is back at 0.2 ns steps (``signoff sim ... chain_supply --corner ss_hot`` then gave 0.032 dB and -61.3 dBc). The clean-clone ``.ci/run`` of commit 22b0716, with that deck fixed, took 42 minutes and ended SIGNOFF OPEN on signoff/furlrx.toml (only listed items open) and SIGNOFF PASS on both drawn cells' configurations. Clean-clone ``.ci/run`` runs beside the project with an empty HOME, with nothing else running, took 34 minutes at commit 90124c3 and 35 minutes at commit 88909e8 (2107 s: 29 minutes of rows and 5 of faults in signoff/furlrx.toml), with the same verdicts. Since 22b0716 the commits changed documents, the datasheet generator and, in 2b73d9c, the route insertion's code, whose routed netlists came out identical, so the drop from 42 minutes is most likely the machine's run-to-run spread rather than less work; CI stays over the 30 minutes it aims at.
+With the redrawn core, its route resistance, the route inductance bench (five more chain runs) and the 90 image samples, a clean-clone ``.ci/run`` of commit c41086c with an empty HOME took 40 minutes on 8 cores with little else running: pytest, ``make extract``, 33 minutes of rows and 6 minutes of faults in ``signoff/furlrx.toml``, with the drawn cells' configurations beside it. That is over the 30 minutes that CI aims at, and it stands in signoff/pending (ci_time). The 90 image samples alone take about 40 CPU minutes, and the schedule ends on them, since they were the last rows to start. In that run ``chain_supply`` stopped at ss_hot on the lowered supply with "timestep too small" in its 1 ns cold start, so that deck is back at 0.2 ns steps (``signoff sim ... chain_supply --corner ss_hot`` then gave 0.032 dB and -61.3 dBc). The clean-clone ``.ci/run`` of commit 22b0716, with that deck fixed, took 42 minutes and ended SIGNOFF OPEN on signoff/furlrx.toml (only listed items open) and SIGNOFF PASS on both drawn cells' configurations. Clean-clone ``.ci/run`` runs beside the project with an empty HOME, with nothing else running, took 34 minutes at commit 90124c3 and 35 minutes at commit 88909e8 (2107 s: 29 minutes of rows and 5 of faults in signoff/furlrx.toml), with the same verdicts. Since 22b0716 the commits changed documents, the datasheet generator and, in 2b73d9c, the route insertion's code, whose routed netlists came out identical, so the drop from 42 minutes is most likely the machine's run-to-run spread rather than less work; CI stays over the 30 minutes it aims at. The clean-clone ``.ci/run`` of commit 7237c11 took 43 minutes (2596 s: 37 minutes of rows and 5 of faults in signoff/furlrx.toml), with the same verdicts. Its only change to the simulated netlists since 88909e8 is the quad sinks' source straps, 0.05 um narrower, and the drawn mixer's configuration gained a planted fault of one ``make draw``; why its rows took 8 minutes longer was not found.
 
 Design failures
 ---------------

@@ -26,7 +26,7 @@ Because the simulated extraction is the project's own file (the `extracted` key 
 
 ## Results
 
-Every row of the specification is in the table, with the project's own rows after them. The figures come from the `signoff run signoff/furlrx.toml -j 10` of a clean-clone `.ci/run` of commit 22b0716 over the five corners, eight mismatch samples of the chain at tt and 30 of the image bench at each of tt, ff_cold and ss_cold. The mixer and LO buffer are their C-only extraction with each drawn route's series resistance put in, and the LNA, IF buffer and bias are schematics with the estimated routes between the blocks. The model's rows come from the model benches, whose block benches (and, in the model bench, the transistor chain) ran on the same netlists. Every binding row of the specification is met. The project's row image_rejection_3sigma, mean plus 3 sigma of the image over 30 samples, is missed at every corner it runs (-21.3 dBc at ss_cold against -30 dBc) although no sample is worse than -34.7 dBc, and it stands in `signoff/pending` beside the eight-sample row image_rejection_mismatch, which is met. The stretch row cascade_noise_figure is missed at ss_hot (9.90 dB against 8 dB) and is listed there too, with the start-up overdrive and the CI time. Both planted circuit faults were caught. doc/datasheet.rst still gives the record of commit 8a5a9c0, the first drawn core.
+Every row of the specification is in the table, with the project's own rows after them. The figures come from the `signoff run signoff/furlrx.toml -j 10` of a clean-clone `.ci/run` of commit 7237c11 over the five corners, eight mismatch samples of the chain at tt and 30 of the image bench at each of tt, ff_cold and ss_cold. The mixer and LO buffer are their C-only extraction with each drawn route's series resistance put in, and the LNA, IF buffer and bias are schematics with the estimated routes between the blocks. The model's rows come from the model benches, whose block benches (and, in the model bench, the transistor chain) ran on the same netlists. Every binding row of the specification is met. The project's row image_rejection_3sigma, mean plus 3 sigma of the image over 30 samples, is missed at every corner it runs (-21.6 dBc at ss_cold against -30 dBc) although no sample is worse than -34.7 dBc, and it stands in `signoff/pending` beside the eight-sample row image_rejection_mismatch, which is met. The stretch row cascade_noise_figure is missed at ss_hot (9.90 dB against 8 dB) and is listed there too, with the start-up overdrive and the CI time. Both planted circuit faults were caught. doc/datasheet.rst still gives the record of commit 8a5a9c0, the first drawn core.
 
 The redrawn core moves the worst-corner conversion gain (ss_hot) as follows.
 
@@ -43,43 +43,43 @@ The drawn cells' areas from their sign-off (`CELL.area_um2`): the mixer went fro
 
 | Row | Limit | At tt | Worst | Corner | From |
 |---|---|---|---|---|---|
-| conversion_gain_typical | at least 6 dB | 12.79 | 12.79 | tt | extracted mixer and lo_buffer, others schematic |
-| conversion_gain | at least 6 dB | 12.79 | 8.404 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| conversion_gain_typical | at least 6 dB | 12.78 | 12.78 | tt | extracted mixer and lo_buffer, others schematic |
+| conversion_gain | at least 6 dB | 12.78 | 8.407 | ss_hot | extracted mixer and lo_buffer, others schematic |
 | conversion_gain_mismatch | at least 6 dB |  | 11.64 | tt sample 6 | extracted mixer and lo_buffer, others schematic |
-| input_compression | at most 1 dB | 0.5167 | 0.6619 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| supply_gain_shift | at most 0.1 dB | 0.01819 | 0.04244 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| lna_noise_figure | at most 6 dB | 3.293 | 5.088 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| input_compression | at most 1 dB | 0.5167 | 0.6626 | ss_cold | extracted mixer and lo_buffer, others schematic |
+| supply_gain_shift | at most 0.1 dB | 0.01813 | 0.04237 | ss_cold | extracted mixer and lo_buffer, others schematic |
+| lna_noise_figure | at most 6 dB | 3.293 | 5.089 | ss_hot | extracted mixer and lo_buffer, others schematic |
 | input_match | at most -10 dB | -28.98 | -13.4 | ss_hot | extracted mixer and lo_buffer, others schematic |
 | rollett_k | at least 1 | 3.987 | 3.351 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | rollett_delta | at most 1 | 0.7325 | 0.7333 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | base_inductor_margin | at most 1 | 0.1133 | 0.1246 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| cascode_node_resistance | at least 0 ohm | 4.53 | 3.646 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| cascode_node_resistance | at least 0 ohm | 4.529 | 3.645 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | power | at most 35 mW | 25.74 | 25.74 | tt | extracted mixer and lo_buffer, others schematic |
 | vce_max | at most 1.5 V | 1.238 | 1.337 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | vce_max_startup | at most 1.5 V | 1.326 | 1.443 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | bias_startup | at least 5 uA | 24.97 | 21.26 | ss_cold | extracted mixer and lo_buffer, others schematic |
-| model_agreement | at most 1 dB | 0.02445 | 0.2528 | ss_hot | model bench (extracted mixer and lo_buffer, others schematic) |
-| cascade_noise_figure (stretch) | at most 8 dB | 6.477 | 9.905 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| model_agreement | at most 1 dB | 0.01978 | 0.2486 | ss_hot | model bench (extracted mixer and lo_buffer, others schematic) |
+| cascade_noise_figure (stretch) | at most 8 dB | 6.478 | 9.901 | ss_hot | extracted mixer and lo_buffer, others schematic |
 | iip3 (stretch) | at least -16 dBm | -13.16 | -14.22 | ss_cold | model bench (extracted mixer and lo_buffer, others schematic) |
-| model_ghost_sideband | at most -53 dBc | -67.35 | -56.77 | ss_cold | model bench (extracted mixer and lo_buffer, others schematic) |
-| lna_ring_down | at most 0.1 | 0.001589 | 0.007632 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| supply_ghost_sideband | at most -53 dBc | -67.15 | -56.77 | ss_cold | extracted mixer and lo_buffer, others schematic |
+| model_ghost_sideband | at most -53 dBc | -67.38 | -56.79 | ss_cold | model bench (extracted mixer and lo_buffer, others schematic) |
+| lna_ring_down | at most 0.1 | 0.00159 | 0.007638 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| supply_ghost_sideband | at most -53 dBc | -67.18 | -56.79 | ss_cold | extracted mixer and lo_buffer, others schematic |
 | vce_max_startup_top_supply | at most 1.5 V |  | 1.426 | ss_hot vdd=1.58 | extracted mixer and lo_buffer, others schematic |
-| bias_core_settling | at most 10 % | 6.121e-06 | 5.674e-05 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| image_rejection | at most -30 dBc | -58.75 | -49.78 | ff_cold | extracted mixer and lo_buffer, others schematic |
-| conversion_gain_route_inductance | at least 6 dB | 12.75 | 8.339 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| vce_max_route_inductance | at most 1.5 V | 1.249 | 1.349 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| bias_core_settling | at most 10 % | 5.44e-06 | 5.775e-05 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| image_rejection | at most -30 dBc | -58.65 | -49.7 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| conversion_gain_route_inductance | at least 6 dB | 12.75 | 8.353 | ss_hot | extracted mixer and lo_buffer, others schematic |
+| vce_max_route_inductance | at most 1.5 V | 1.249 | 1.348 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | lna_sp_operating_point | at most 0.5 mV | 0.05963 | 0.05963 | tt | extracted mixer and lo_buffer, others schematic |
 | lna_noise_operating_point | at most 0.5 mV | 0.05963 | 0.0799 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | cascade_noise_operating_point | at most 0.5 mV | 0.05714 | 0.217 | ss_hot | extracted mixer and lo_buffer, others schematic |
-| vce_max_compression | at most 1.5 V | 1.257 | 1.362 | ff_hot | extracted mixer and lo_buffer, others schematic |
+| vce_max_compression | at most 1.5 V | 1.256 | 1.361 | ff_hot | extracted mixer and lo_buffer, others schematic |
 | vce_max_supply_step | at most 1.5 V | 1.238 | 1.337 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | vce_max_model_chain | at most 1.5 V | 1.238 | 1.337 | ff_cold | model bench (extracted mixer and lo_buffer, others schematic) |
-| vce_max_cascade_noise | at most 1.5 V | 1.326 | 1.443 | ff_cold | extracted mixer and lo_buffer, others schematic |
+| vce_max_cascade_noise | at most 1.5 V | 1.326 | 1.444 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | vce_max_lna_kick | at most 1.5 V | 0.9987 | 1.146 | ff_cold | extracted mixer and lo_buffer, others schematic |
 | vce_max_image_mismatch | at most 1.5 V |  | 1.358 | ff_cold sample 25 | extracted mixer and lo_buffer, others schematic |
-| image_rejection_mismatch | at most -30 dBc |  | -35.2 | tt sample 4 | extracted mixer and lo_buffer, others schematic |
-| image_rejection_3sigma | at most -30 dBc |  | -21.32 | ss_cold, 3sigma of 30 samples | extracted mixer and lo_buffer, others schematic |
+| image_rejection_mismatch | at most -30 dBc |  | -35.24 | tt sample 4 | extracted mixer and lo_buffer, others schematic |
+| image_rejection_3sigma | at most -30 dBc |  | -21.65 | ss_cold, 3sigma of 30 samples | extracted mixer and lo_buffer, others schematic |
 
 <!-- end of results -->
 
