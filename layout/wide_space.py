@@ -18,17 +18,19 @@ import sys
 import klayout.db as db
 
 from gds import read_top
+from routes import METALS as LAYERS
 
 RULE_TABLE = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
                           "sg13g2_tech_default.json")
 
-# rule name, GDS layer and the rule table's keys for space, width bound and parallel run
+# rule name, the metal (whose GDS layer the route check's table gives) and the rule table's
+# prefix of its keys for space, width bound and parallel run
 METALS = {
-    "M1": ((8, 0), "M1"),
-    "M2": ((10, 0), "Mn"),
-    "M3": ((30, 0), "Mn"),
-    "M4": ((50, 0), "Mn"),
-    "M5": ((67, 0), "Mn"),
+    "M1": ("metal1", "M1"),
+    "M2": ("metal2", "Mn"),
+    "M3": ("metal3", "Mn"),
+    "M4": ("metal4", "Mn"),
+    "M5": ("metal5", "Mn"),
 }
 RULES = ("e", "f")
 
@@ -47,7 +49,8 @@ def rule_values(path):
     except (ValueError, KeyError) as error:
         raise CheckError(f"{path}: not the kit's rule table ({error})") from error
     rules = {}
-    for metal, (layer, key) in METALS.items():
+    for metal, (drawn, key) in METALS.items():
+        layer = LAYERS[drawn][0]
         for rule in RULES:
             name = f"{key}_{rule}"
             try:
